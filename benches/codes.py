@@ -1,0 +1,151 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches.make_stimulus import first_weights, pattern_counts
+
+CYCLES_PER_CONVERSION = 16
+VALID_TO_START_CYCLES = 14
+CODE_BITS = 7
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path} has no header of vector names")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numbers: {error}") from None
+    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path} is empty or has ragged rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} has time running backwards or values that are not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal rises through threshold, interpolated between samples."""
+    above = signal > threshold
+    found = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (threshold - signal[found]) / (signal[found + 1] - signal[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def codes_at_valid(table, vdd):
+    """The code read at the middle of each VALID pulse, bit 6 first in weight."""
+    time, valid = table["time"], table["v(valid)"]
+    threshold = vdd / 2
+    rises = rising_edges(time, valid, threshold)
+    falls = rising_edges(time, -valid, -threshold)
+    codes = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if not len(after):
+            break
+        middle = (rise + after[0]) / 2
+        code = 0
+        for bit in range(CODE_BITS):
+            level = np.interp(middle, time, table[f"v(code{bit})"])
+            code |= int(level > threshold) << bit
+        codes.append(code)
+    return codes, rises
+
+
+def count_errors(codes, expected):
+    """Wrong codes, where a missing code counts as wrong and an extra code too."""
+    wrong = sum(got != want for got, want in zip(codes, expected))
+    return wrong + abs(len(codes) - len(expected))
+
+
+def conversion_window(table, vdd, valid_rises):
+    """Start and end of the whole conversions whose codes come out at valid_rises, in clock cycles of CLK."""
+    clock = rising_edges(table["time"], table["v(clk)"], vdd / 2)
+    if len(clock) < 3 or not len(valid_rises):
+        raise MeasureError("the clock or VALID never rises")
+    period = float(np.median(np.diff(clock)))
+    start = valid_rises[0] - VALID_TO_START_CYCLES * period
+    stop = start + CYCLES_PER_CONVERSION * len(valid_rises) * period
+    if start < table["time"][0] or stop > table["time"][-1]:
+        raise MeasureError("the conversions run outside the recorded window")
+    return start, stop
+
+
+def conversion_energy(table, vdd, window, conversions, supply="i(vanalog)"):
+    """Energy per conversion in J, from the charge that the supply gives over the window."""
+    start, stop = window
+    time, current = table["time"], table[supply]
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    drawn = -np.interp(grid, time, current)
+    charge = float(np.sum((drawn[1:] + drawn[:-1]) / 2 * np.diff(grid)))
+    return vdd * charge / conversions
+
+
+def falling_edges_within(table, name, vdd, window):
+    """How many times the signal falls through vdd/2 inside the window."""
+    falls = rising_edges(table["time"], -table[name], -vdd / 2)
+    return int(np.sum((falls > window[0]) & (falls < window[1])))
+
+
+def pattern_of(deck):
+    """The pattern that signoff set last in the run's deck; the last .param wins in ngspice."""
+    found = re.findall(r"(?im)^\.param\s+pattern\s*=\s*(\d+)\s*$", Path(deck).read_text())
+    if not found:
+        raise MeasureError(f"{deck} sets no pattern")
+    pattern = int(found[-1])
+    if not 0 <= pattern < len(pattern_counts()):
+        raise MeasureError(f"pattern {pattern} is not in the pattern set")
+    return pattern
+
+
+def expected_codes(bench, folder, root):
+    if bench == "patterns":
+        return [sum(first_weights()), pattern_counts()[pattern_of(folder / "run.sp")]]
+    if bench == "random":
+        path = root / "benches" / "random_expected.txt"
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+        return [int(word) for word in path.read_text().split()]
+    if bench == "write_hold":
+        return [0, 32]
+    raise MeasureError(f"no expected codes for bench {bench}")
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise MeasureError("usage: python3 -m benches.codes BENCH")
+    bench = argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    root = Path(__file__).resolve().parent.parent
+    table = read_table(folder / "codes.txt")
+    expected = expected_codes(bench, folder, root)
+    codes, rises = codes_at_valid(table, vdd)
+    print("codes read: " + " ".join(map(str, codes)) + "; expected: " + " ".join(map(str, expected)))
+    print(f"errors = {count_errors(codes, expected)}")
+    if bench == "random":
+        window = conversion_window(table, vdd, rises)
+        print(f"energy_pj = {conversion_energy(table, vdd, window, len(rises)) * 1e12:.4f}")
+        print(f"store_pulses = {falling_edges_within(table, 'v(store_l)', vdd, window)}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (MeasureError, KeyError) as error:
+        print(f"codes: {error}", file=sys.stderr)
+        sys.exit(1)

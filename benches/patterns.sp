@@ -1,0 +1,40 @@
+pattern set on the whole column
+.option num_threads=1
+
+.include column_bench.inc
+.include pattern_rows.inc
+
+* writes, with a write request and D toggling during the first conversion
+* WE raised in phase 7 of a conversion must change nothing, because WIN gates the word and bit lines
+vwe we_source 0 pwl(0 {vdd} {t0+7.25*period} {vdd} {t0+7.25*period+edge} 0 {t0+15.25*period} 0
++ {t0+15.25*period+edge} {vdd} {t0+30.25*period} {vdd} {t0+30.25*period+edge} 0)
+rwe we_source we 200
+vd d_source 0 pwl(0 0 {t0+4.75*period} 0 {t0+4.75*period+edge} {vdd} {t0+8.5*period} {vdd} {t0+8.5*period+edge} 0
++ {t0+16.25*period} 0 {t0+16.25*period+edge} {vdd} {t0+17.25*period} {vdd} {t0+17.25*period+edge} 0
++ {t0+18.25*period} 0 {t0+18.25*period+edge} {vdd} {t0+19.25*period} {vdd} {t0+19.25*period+edge} 0
++ {t0+27.75*period} 0 {t0+27.75*period+edge} {vdd})
+rd d_source d 200
+
+.save v(clk) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(store_l)
+.save v(xcolumn.xarray.xcell1.bot) v(xcolumn.xarray.xcell62.bot)
+
+* times for the control section, which reads no parameters
+.csparam stop_time={t0+46.5*period}
+.csparam search_start={t0+36*period}
+.csparam search_end={t0+44*period}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 100p $&stop_time
+* lowest bottom plate of two zero-weight rows during the search, judged for patterns 1, 2 and 6
+meas tran bottom1 min v(xcolumn.xarray.xcell1.bot) from=$&search_start to=$&search_end
+meas tran bottom62 min v(xcolumn.xarray.xcell62.bot) from=$&search_start to=$&search_end
+let lowest = bottom1*1000
+if bottom62 < bottom1
+  let lowest = bottom62*1000
+end
+echo "lowest_bottom_mv = $&lowest"
+wrdata codes.txt v(clk) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(store_l)
+.endc
+.end

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan of the column was reviewed against the specification and its limits before any circuit was drawn.
+Each fault below was shown by a worked case. The table gives the case, its severity, the fix now in the
+design and the run that covers it. A run marked as not built is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A two-transistor AND gate leaves the bottom plate of a driven zero-weight row floating. When the
+       line falls by 63.5 counts the plate follows it below VSS and the idle NMOS conducts, so pattern 6
+       reads about 5 at tt instead of 0.
+     - fatal
+     - A third transistor, an NMOS from the bottom plate to VSS gated by QB, drives the plate in all four
+       states. This departs from the two-transistor gate of the specification.
+     - ``patterns`` prints the lowest bottom plate of zero-weight rows (row ``zero_weight_bottom``);
+       ``zero_rows`` prints the line shift from 63 driven zero-weight rows (row ``zero_weight_shift``).
+   * - R2
+     - Default XSPICE bridges read a slow CLK edge as 0, x, 1 and clock the sequencer twice, and their
+       1 ns delays eat the decision half cycle.
+     - serious
+     - Bridges with ``in_low`` equal to ``in_high`` at VDD/2, every delay set, ``out_high`` at the corner's
+       VDD, clock-to-Q from ``logic_clock_to_q_ns``, and the strobe made from CLK by a kit NOR2.
+     - ``random`` counts STORE pulses over 160 cycles (row ``store_pulses``); ``decision`` prints CLK fall to
+       strobe and strobe to CMP at ss_cold (rows ``strobe_delay`` and ``decision_time``).
+   * - R3
+     - A write of 32 rows between the bit 5 and bit 4 decisions changes the count half-way, so the code is
+       neither the old count nor the new one.
+     - serious
+     - Word lines and bit-line drivers are gated by the write window WIN, which is only granted in storage.
+     - ``write_hold`` (row ``write_during_conversion``).
+   * - R4
+     - With REF much smaller than the line, the storage loop's common mode settles with an 18 ns time
+       constant, so four cycles of storage leave 3 % of a starting error.
+     - minor
+     - REF's capacitor equals the line's total capacitance.
+     - ``storage`` prints the stored difference after 4 and 16 cycles at 160 and 320 MHz (row
+       ``storage_common_mode``).
+   * - R5
+     - Leakage of floating bottom plates at ff_hot with cap low was five times its allocation.
+     - serious
+     - Removed by R1, since no plate floats.
+     - ``droop`` at ff_hot with patterns 5 and 6.
+   * - R6
+     - A tail current set for 60 µA at ss_cold carries 81 to 96 µA at tt, and the energy reaches 27 pJ.
+     - serious
+     - The tail is set for 60 µA at tt and the trial path at ss is budgeted with the lower current.
+     - ``random`` (row ``energy``) at tt; ``patterns`` at ss_cold.
+   * - R7
+     - At ss_cold the strobe gate and the CMP path leave the latches 1.4 ns instead of 2.5 ns.
+     - serious
+     - The latch and SR latch must decide a half-count input within 1.2 ns at ss_cold.
+     - ``decision`` (row ``decision_time``).
+   * - R8
+     - A DAC group one unit short corrupts 32 of the 65 codes, yet counts 0, 1, 32, 63 and 64 come out exact.
+     - minor
+     - Each pattern run first converts a count of 27, which uses every group.
+     - ``patterns``; the planted short group is not built yet.
+   * - R9
+     - CODE loaded on the edge that registers bit 0 takes the trial value, so 0 reads 1 and 64 reads 65.
+     - minor
+     - CODE is loaded one edge later.
+     - ``patterns`` and ``random``; the self-checking sequencer bench over all 65 counts is not built yet.
+   * - S1
+     - The routed sequencer adds a clock tree and output buffers, so at ss the DAC changes 1.8 ns after CLK
+       and the trial is not settled when the latch fires. The flow would still report positive slack, and
+       the cosimulation accepts a CMP edge just before CLK.
+     - serious
+     - The CMP bridge carries the register's setup time (``cmp_setup_ns``). A clock-to-output limit for the
+       routed block and a CMP arrival time become I/O constraints of the flow.
+     - Setup in every column bench. The flow and its output limit are not built yet.
+   * - S2
+     - WE raised during a conversion drives a bit line low while the line floats, and 4.6 fF of coupling is
+       half a count.
+     - serious
+     - Both bit-line drivers are NAND3 gates of WE, WIN and D, so they stay high outside the window.
+     - ``patterns`` raises WE and toggles D during the first conversion of every run.
+   * - S3
+     - A write begun as WIN falls is cut short or lost without any sign, and a write one cycle earlier has
+       two readings.
+     - serious
+     - WIN is a registered grant, raised only after WE is sampled high in the first storage cycle and held
+       until WE is low, after which four full storage cycles run.
+     - ``write_hold``; ``patterns`` and ``random`` write through the grant.

@@ -1,0 +1,89 @@
+`timescale 1ps / 1ps
+
+module sequencer (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       CMP,
+    input  logic       WE,
+    output logic       STORE,
+    output logic       EN,
+    output logic       HALF,
+    output logic       STROBE_EN,
+    output logic       WIN,
+    output logic [6:0] DAC,
+    output logic [6:0] CODE,
+    output logic       VALID
+);
+
+    logic [3:0] phase;
+    logic       first;
+    logic [3:0] phase_next;
+    logic       first_next;
+    logic       hold_next;
+    logic       active_next;
+    logic [6:0] trial;
+
+    // next phase, first storage and write hold
+    always_comb begin
+        phase_next = phase + 4'd1;
+        first_next = first;
+        hold_next  = 1'b0;
+        if (WIN) begin
+            hold_next  = WE;
+            phase_next = 4'd0;
+        end else if ((phase == 4'd0 || first) && WE) begin
+            hold_next  = 1'b1;
+            phase_next = 4'd0;
+            first_next = 1'b0;
+        end else if (first && phase == 4'd15) begin
+            // The storage after reset runs sixteen cycles, then joins the schedule where the line floats.
+            first_next = 1'b0;
+            phase_next = 4'd4;
+        end
+    end
+
+    assign active_next = !first_next && !hold_next;
+
+    // one-hot bit decided at this edge
+    assign trial = 7'b1000000 >> (phase_next - 4'd7);
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            phase     <= 4'd0;
+            first     <= 1'b1;
+            STORE     <= 1'b1;
+            EN        <= 1'b0;
+            HALF      <= 1'b0;
+            STROBE_EN <= 1'b0;
+            WIN       <= 1'b0;
+            DAC       <= 7'b1111111;
+            CODE      <= 7'd0;
+            VALID     <= 1'b0;
+        end else begin
+            phase     <= phase_next;
+            first     <= first_next;
+            WIN       <= hold_next;
+
+            // schedule
+            STORE     <= !active_next || phase_next <= 4'd3;
+            EN        <= active_next && phase_next >= 4'd5 && phase_next <= 4'd13;
+            HALF      <= active_next && phase_next >= 4'd5 && phase_next <= 4'd13;
+            STROBE_EN <= active_next && phase_next >= 4'd6 && phase_next <= 4'd12;
+            VALID     <= active_next && phase_next == 4'd14;
+
+            // result one edge after bit 0
+            if (active_next && phase_next == 4'd14)
+                CODE <= ~DAC;
+
+            // successive approximation
+            if (!active_next || phase_next <= 4'd4 || phase_next >= 4'd14) begin
+                DAC <= 7'b1111111;
+            end else if (phase_next == 4'd5) begin
+                DAC <= 7'b0111111;
+            end else if (phase_next >= 4'd7) begin
+                DAC <= (DAC & ~trial & ~(trial >> 1)) | (trial & {7{!CMP}});
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from benches import codes
+
+VDD = 1.8
+PERIOD = 6.25e-9
+
+
+def square(time, starts, width):
+    level = np.zeros_like(time)
+    for start in starts:
+        level[(time >= start) & (time < start + width)] = VDD
+    return level
+
+
+def write_run(path, values, start=20e-9, supply_ma=1.0, store_falls=None):
+    """A run of len(values) conversions: CLK, VALID in phase 14, CODE from that edge on, a constant supply current."""
+    conversions = len(values)
+    time = np.arange(0, start + (16 * conversions + 4) * PERIOD, 10e-12)
+    clock = square(time, np.arange(0, time[-1], PERIOD), PERIOD / 2)
+    valid_starts = [start + (16 * index + 14) * PERIOD for index in range(conversions)]
+    valid = square(time, valid_starts, PERIOD)
+    bits = np.zeros((7, len(time)))
+    for valid_start, value in zip(valid_starts, values):
+        for bit in range(7):
+            bits[bit][time >= valid_start] = VDD * ((value >> bit) & 1)
+    if store_falls is None:
+        store_falls = [start + (16 * index + 4) * PERIOD for index in range(conversions)]
+    store = np.full_like(time, VDD)
+    for fall in store_falls:
+        store[(time >= fall) & (time < fall + 3 * PERIOD)] = 0
+    current = np.full_like(time, -supply_ma * 1e-3)
+    columns = {"time": time, "v(clk)": clock, "v(valid)": valid, "v(store_l)": store, "i(vanalog)": current}
+    columns |= {f"v(code{bit})": bits[bit] for bit in range(7)}
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments=" ")
+    return path
+
+
+def test_codes_read_at_valid(tmp_path):
+    table = codes.read_table(write_run(tmp_path / "codes.txt", [27, 64, 1, 0]))
+    found, rises = codes.codes_at_valid(table, VDD)
+    assert found == [27, 64, 1, 0]
+    assert len(rises) == 4
+
+
+def test_bit_order_is_caught(tmp_path):
+    # 1 read with its bits reversed would be 64, and 6 would be 48
+    table = codes.read_table(write_run(tmp_path / "codes.txt", [1, 6]))
+    found, _ = codes.codes_at_valid(table, VDD)
+    assert found == [1, 6]
+    assert codes.count_errors(found, [64, 48]) == 2
+
+
+def test_errors_count_wrong_missing_and_extra():
+    assert codes.count_errors([27, 32], [27, 32]) == 0
+    assert codes.count_errors([27, 31], [27, 32]) == 1
+    assert codes.count_errors([27], [27, 32]) == 1
+    assert codes.count_errors([27, 32, 5], [27, 32]) == 1
+
+
+def test_energy_known_answer(tmp_path):
+    # 1 mA for 16 cycles of 6.25 ns at 1.8 V is 180 pJ a conversion
+    table = codes.read_table(write_run(tmp_path / "codes.txt", [3, 5, 7], supply_ma=1.0))
+    _, rises = codes.codes_at_valid(table, VDD)
+    window = codes.conversion_window(table, VDD, rises)
+    assert window[1] - window[0] == pytest.approx(48 * PERIOD, rel=1e-3)
+    energy = codes.conversion_energy(table, VDD, window, len(rises))
+    assert energy == pytest.approx(180e-12, rel=0.01)
+
+
+def test_energy_sign_follows_the_supply(tmp_path):
+    table = codes.read_table(write_run(tmp_path / "codes.txt", [3, 5], supply_ma=-0.5))
+    _, rises = codes.codes_at_valid(table, VDD)
+    window = codes.conversion_window(table, VDD, rises)
+    assert codes.conversion_energy(table, VDD, window, len(rises)) == pytest.approx(-90e-12, rel=0.01)
+
+
+def test_store_pulses_in_window(tmp_path):
+    table = codes.read_table(write_run(tmp_path / "codes.txt", [0] * 10))
+    _, rises = codes.codes_at_valid(table, VDD)
+    window = codes.conversion_window(table, VDD, rises)
+    assert codes.falling_edges_within(table, "v(store_l)", VDD, window) == 10
+
+
+def test_store_pulses_twice_as_often_are_counted(tmp_path):
+    falls = [20e-9 + (8 * index + 4) * PERIOD for index in range(8)]
+    table = codes.read_table(write_run(tmp_path / "codes.txt", [0] * 4, store_falls=falls))
+    _, rises = codes.codes_at_valid(table, VDD)
+    window = codes.conversion_window(table, VDD, rises)
+    assert codes.falling_edges_within(table, "v(store_l)", VDD, window) == 8
+
+
+def test_pattern_taken_from_the_last_param(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".param pattern=2\n.param clock_mhz=160\nx1 a b c\n.param pattern=4\n")
+    assert codes.pattern_of(deck) == 4
+    assert codes.expected_codes("patterns", tmp_path, tmp_path) == [27, 63]
+
+
+def test_pattern_out_of_set_fails(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".param pattern=9\n")
+    with pytest.raises(codes.MeasureError):
+        codes.pattern_of(deck)
+    deck.write_text(".param clock_mhz=160\n")
+    with pytest.raises(codes.MeasureError):
+        codes.pattern_of(deck)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(codes.MeasureError):
+        codes.read_table(tmp_path / "codes.txt")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text(" time v(valid)\n 0 0\n 1e-9 nonsense\n")
+    with pytest.raises(codes.MeasureError):
+        codes.read_table(path)
+    path.write_text(" time v(valid)\n 0 0 1\n 1e-9 0\n")
+    with pytest.raises(codes.MeasureError):
+        codes.read_table(path)
+    path.write_text("0 0\n1e-9 0\n")
+    with pytest.raises(codes.MeasureError):
+        codes.read_table(path)
+
+
+def test_main_fails_without_its_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(codes.MeasureError):
+        codes.main(["codes", "write_hold"])
+
+
+def test_main_prints_errors(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path / "codes.txt", [0, 31])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    codes.main(["codes", "write_hold"])
+    assert "errors = 1" in capsys.readouterr().out
