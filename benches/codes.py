@@ -103,11 +103,15 @@ def falling_edges_within(table, name, vdd, window):
 
 def pattern_of(deck):
     """The pattern that signoff set last in the run's deck; the last .param wins in ngspice."""
-    found = re.findall(r"(?im)^\.param\s+pattern\s*=\s*(\d+)\s*$", Path(deck).read_text())
+    found = re.findall(r"(?im)^\.param\s+pattern\s*=\s*(\S+)\s*$", Path(deck).read_text())
     if not found:
         raise MeasureError(f"{deck} sets no pattern")
-    pattern = int(found[-1])
-    if not 0 <= pattern < len(pattern_counts()):
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{deck} sets pattern to {found[-1]}") from None
+    pattern = int(value)
+    if pattern != value or not 0 <= pattern < len(pattern_counts()):
         raise MeasureError(f"pattern {pattern} is not in the pattern set")
     return pattern
 
@@ -136,6 +140,9 @@ def main(argv):
     expected = expected_codes(bench, folder, root)
     codes, rises = codes_at_valid(table, vdd)
     print("codes read: " + " ".join(map(str, codes)) + "; expected: " + " ".join(map(str, expected)))
+    if bench == "patterns":
+        for name, code in zip(("first_code", "pattern_code"), codes):
+            print(f"{name} = {code}")
     print(f"errors = {count_errors(codes, expected)}")
     if bench == "random":
         window = conversion_window(table, vdd, rises)

@@ -66,7 +66,7 @@ let count = abs(line_stored_empty - line_start_empty) / 63.5
 let full = abs((line_end_full - ref_end_full) - (line_start_full - ref_start_full)) / count
 let empty = abs((line_end_empty - ref_end_empty) - (line_start_empty - ref_start_empty)) / count
 let worst = full
-if empty > full
+if empty gt full
   let worst = empty
 end
 let count_mv = count * 1000

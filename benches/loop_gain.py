@@ -30,8 +30,8 @@ def phase_margin(frequency, ratio):
     if magnitude[0] <= 1:
         raise ValueError("the loop gain is at or below unity at the lowest frequency")
     phase = numpy.degrees(numpy.unwrap(numpy.angle(ratio)))
-    # a positive loop gain starts near 0 degrees; a full turn picked by the unwrap is taken back
-    phase -= 360.0 * round(phase[0] / 360.0)
+    if abs(phase[0]) > 90:
+        raise ValueError("the return ratio starts near 180 degrees, so the feedback is positive")
 
     below = numpy.nonzero(magnitude <= 1)[0]
     if below.size == 0:

@@ -31,7 +31,7 @@ tran 100p $&stop_time
 meas tran bottom1 min v(xcolumn.xarray.xcell1.bot) from=$&search_start to=$&search_end
 meas tran bottom62 min v(xcolumn.xarray.xcell62.bot) from=$&search_start to=$&search_end
 let lowest = bottom1*1000
-if bottom62 < bottom1
+if bottom62 lt bottom1
   let lowest = bottom62*1000
 end
 echo "lowest_bottom_mv = $&lowest"

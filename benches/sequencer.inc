@@ -1,35 +1,57 @@
-* sequencer through d_cosim and Icarus
-
-* The comparator bridge delay stands for the register's setup time. It is cmp_setup_ns plus the clock bridge's
-* 10 ps, so a CMP edge later than cmp_setup_ns before the CLK crossing reaches the register after the clock.
-.param cmp_setup_ns = 0.15
-
-* analog to logic, threshold at half supply
+* analog to logic at half supply
 * in_low equals in_high, so a slow edge never reads as unknown and never clocks the register twice.
-asequencer_clock [clk rst_n we] [sequencer_clk sequencer_rst_n sequencer_we] sequencer_input
+asequencer_input [clk rst_n we] [sequencer_clk sequencer_rst_n sequencer_we] sequencer_input
 .model sequencer_input adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+
+* comparator decision with register setup
+* The delay is cmp_setup_ns plus the clock bridge's 10 ps, so a CMP edge that crosses later than cmp_setup_ns
+* before the CLK crossing reaches the register after the clock and is missed.
+.param cmp_setup_ns = 0.15
 asequencer_compare [cmp_l] [sequencer_cmp] sequencer_setup
 .model sequencer_setup adc_bridge (in_low={vdd/2} in_high={vdd/2}
 + rise_delay={cmp_setup_ns*1e-9+10e-12} fall_delay={cmp_setup_ns*1e-9+10e-12})
 
-* logic, input bits CLK RST_N CMP WE from the highest
+* sequencer logic in Icarus
+* The d_cosim delay must exceed the decks' 100 ps maximum step. With a shorter one, an output that Icarus
+* made inside a step truncated that step behind Icarus's own time, and the shim, which cannot step back,
+* reported "time reversal in Icarus Shim VPI". The output delays below are shortened by the same amount.
+.param cosim_delay_ns = 0.2
+* input bits from the highest are CLK RST_N CMP WE
 * output bits from the highest are STORE EN HALF STROBE_EN WIN DAC6 to DAC0 CODE6 to CODE0 VALID
 asequencer [sequencer_clk sequencer_rst_n sequencer_cmp sequencer_we]
 + [sequencer_store sequencer_en sequencer_half sequencer_strobe_en sequencer_win
 + sequencer_dac6 sequencer_dac5 sequencer_dac4 sequencer_dac3 sequencer_dac2 sequencer_dac1 sequencer_dac0
 + sequencer_code6 sequencer_code5 sequencer_code4 sequencer_code3 sequencer_code2 sequencer_code1 sequencer_code0
 + sequencer_valid] sequencer_logic
-.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=10p
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
++ delay={cosim_delay_ns*1e-9}
 
-* logic to analog, controls with the register's clock to output
-* The bridge ramps linearly over t_rise, so its output crosses half supply after half of that time.
-asequencer_control [sequencer_store sequencer_en sequencer_half sequencer_strobe_en sequencer_win
-+ sequencer_dac6 sequencer_dac5 sequencer_dac4 sequencer_dac3 sequencer_dac2 sequencer_dac1 sequencer_dac0]
+* controls with the routed block's clock to output
+* sequencer_output_ns is the limit that the routed sequencer must meet from CLK to each control output,
+* register, clock tree and output buffer together. The bench applies it in full: a d_buffer carries it,
+* less the 10 ps of the input bridge, the delay of d_cosim and the 50 ps that the 100 ps bridge ramp takes to
+* reach half supply, because dac_bridge has no delay of its own.
+.param sequencer_output_ns={1.85*logic_clock_to_q_ns}
+adelay_store sequencer_store delayed_store sequencer_register
+adelay_en sequencer_en delayed_en sequencer_register
+adelay_half sequencer_half delayed_half sequencer_register
+adelay_strobe_en sequencer_strobe_en delayed_strobe_en sequencer_register
+adelay_win sequencer_win delayed_win sequencer_register
+adelay_dac6 sequencer_dac6 delayed_dac6 sequencer_register
+adelay_dac5 sequencer_dac5 delayed_dac5 sequencer_register
+adelay_dac4 sequencer_dac4 delayed_dac4 sequencer_register
+adelay_dac3 sequencer_dac3 delayed_dac3 sequencer_register
+adelay_dac2 sequencer_dac2 delayed_dac2 sequencer_register
+adelay_dac1 sequencer_dac1 delayed_dac1 sequencer_register
+adelay_dac0 sequencer_dac0 delayed_dac0 sequencer_register
+.model sequencer_register d_buffer (rise_delay={(sequencer_output_ns-cosim_delay_ns)*1e-9-60e-12}
++ fall_delay={(sequencer_output_ns-cosim_delay_ns)*1e-9-60e-12})
+asequencer_control [delayed_store delayed_en delayed_half delayed_strobe_en delayed_win
++ delayed_dac6 delayed_dac5 delayed_dac4 delayed_dac3 delayed_dac2 delayed_dac1 delayed_dac0]
 + [store_l en_l half_l strobe_en_l win_l dac6_l dac5_l dac4_l dac3_l dac2_l dac1_l dac0_l] sequencer_control
-.model sequencer_control dac_bridge (out_low=0 out_high={vdd}
-+ t_rise={logic_clock_to_q_ns*1e-9} t_fall={logic_clock_to_q_ns*1e-9})
+.model sequencer_control dac_bridge (out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 * result for the measures
 asequencer_result [sequencer_code6 sequencer_code5 sequencer_code4 sequencer_code3 sequencer_code2 sequencer_code1
 + sequencer_code0 sequencer_valid] [code6 code5 code4 code3 code2 code1 code0 valid] sequencer_output
-.model sequencer_output dac_bridge (out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
+.model sequencer_output dac_bridge (out_low=0 out_high={vdd} t_rise=100p t_fall=100p)

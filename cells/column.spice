@@ -17,6 +17,8 @@ xstoreb store VSS VSS VDDD VDDD storeb sky130_fd_sc_hd__inv_2
 xenable EN_L VSS VSS VDDD VDDD en sky130_fd_sc_hd__buf_4
 xwindow WIN_L VSS VSS VDDD VDDD win sky130_fd_sc_hd__buf_4
 xwrite WE VSS VSS VDDD VDDD we sky130_fd_sc_hd__buf_4
+* the write driver's data gates are about 75 fF
+xdata D VSS VSS VDDD VDDD data sky130_fd_sc_hd__buf_4
 xhalf HALF_L VSS VSS VDDD VDDD halfb sky130_fd_sc_hd__inv_1
 * the 64 and 32 groups have the widest plate inverters
 xdac6 DAC6_L VSS VSS VDDD VDDD db6 sky130_fd_sc_hd__inv_4
@@ -100,7 +102,7 @@ xrow62 X62 en WSEL62 we win in62 inb62 wl62 VDD VSS row_driver
 xrow63 X63 en WSEL63 we win in63 inb63 wl63 VDD VSS row_driver
 
 * array and converter
-xwrite_driver D we win bl blb VDDD VSS write_driver
+xwrite_driver data we win bl blb VDDD VSS write_driver
 xarray line bl blb VDD VSS
 + in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15
 + in16 in17 in18 in19 in20 in21 in22 in23 in24 in25 in26 in27 in28 in29 in30 in31

@@ -1,32 +1,36 @@
 .subckt comparator INP INN OUTP OUTN STROBE CMP VDD VSS
 
 * tail bias
+* about 5 uA at tt, the share of the bias branch in the energy budget
 xrbias VDD nbias VSS sky130_fd_pr__res_high_po w=0.35 l=240
-* about 5 uA at tt, the bias branch share of the energy
+* long channel so the mirror holds its ratio over vds
 xmbias nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* long unit for mirror accuracy
-xmtail tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* twelve units, 60 uA at tt
+* fifteen units of the bias device, about 75 uA at tt
+* Above the 60 uA of the first budget: at 60 uA the preamplifier had not recovered from the bit 6 trial
+* when the bit 5 strobe came at ss_cold, and the count of 27 read 33.
+xmtail tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * preamplifier pair
-xminp OUTN INP tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* weak inversion for gm/Id near 22, so a gain near 10 from a 0.45 V drop
-xminn OUTP INN tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* weak inversion gives gm/Id near 21, and length 0.5 keeps ro well above the load
+* eight fingers of 5 um each, drains shared
+xminp OUTN INP tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xminn OUTP INN tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * preamplifier loads
-xrloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=1 l=50
-* 15 kOhm, 0.45 V at 30 uA
-xrloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=1 l=50
+* about 13.3 kOhm, a 0.5 V drop at 37 uA
+xrloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=1 l=40
+xrloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=1 l=40
 
 * strongarm latch
 xmlatchtail latchtail STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlatchp diffs OUTP latchtail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* area for a latch offset under 5 mV
-xmlatchn diffr OUTN latchtail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcrossns sets resets diffs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcrossnr resets sets diffr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcrossps sets resets VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcrosspr resets sets VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input area sets most of the latch offset, which the preamplifier gain divides
+xmlatchp diffs OUTP latchtail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlatchn diffr OUTN latchtail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* length 0.3 for matching; at 0.5 regeneration slowed until both outputs dipped past the buffer threshold
+xmcrossns sets resets diffs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcrossnr resets sets diffr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcrossps sets resets VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcrosspr resets sets VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch reset
 xmresets sets STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,14 +38,26 @@ xmresetr resets STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xmresetds diffs STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmresetdr diffr STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* output buffers
+* two equal inverters on each latch output, so the state of the sr latch loads neither side
+* the first pair switches low, so the shared dip of both outputs before regeneration fires neither
+xmbufferps1 setbar sets VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbufferns1 setbar sets VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbufferpr1 resetbar resets VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbuffernr1 resetbar resets VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbufferps2 setlow setbar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbufferns2 setlow setbar VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmbufferpr2 resetlow resetbar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbuffernr2 resetlow resetbar VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * nand sr latch
-xmsetp1 CMP sets VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsetp1 CMP setlow VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsetp2 CMP held VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsetn1 CMP sets setstack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsetn1 CMP setlow setstack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsetn2 setstack held VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmresetp1 held resets VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmresetp1 held resetlow VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmresetp2 held CMP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmresetn1 held resets resetstack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmresetn1 held resetlow resetstack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmresetn2 resetstack CMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends comparator

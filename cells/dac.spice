@@ -1,10 +1,11 @@
 .subckt dac LINE REF DB6 DB5 DB4 DB3 DB2 DB1 DB0 HALFB VDD VSS
 
 * plate inverters, widths scaled with the group's share of the line
-* largest group, tau near 0.1 ns at ss_cold against its share of the line
+* widest, since the 64 group takes the largest share of the line
 xplate6_p plate6 DB6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplate6_n plate6 DB6 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* half the width of the 64 group
+* narrow pull-down: a slower fall of the line keeps the bottom plates of driven zero-weight rows within
+* 20 mV of VSS, and settling at ss keeps its margin
+xplate6_n plate6 DB6 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplate5_p plate5 DB5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplate5_n plate5 DB5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplate4_p plate4 DB4 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -153,19 +154,20 @@ xunit2_3 LINE plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * 2 units
 xunit1_0 LINE plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xunit1_1 LINE plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* 1 units
+* 1 unit
 xunit0_0 LINE plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* half unit, side chosen so that area and perimeter give half of a unit's capacitance
+* half unit, a smaller side because the kit adds an edge bias to each side
 xhalf LINE plate_half sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
 
 * line wiring estimate over the dac, matched on ref
 cline_wire LINE VSS 40f
 cref_wire REF VSS 40f
 
-* reference capacitor, 216 units
-* it equals the line's total, 191.5 units plus the parasitic, so that both storage gates
-* see the same load, and it must be changed whenever the line's parasitic is
+* reference capacitor
+* 216 units with the wiring estimate above match the line's 191.5 units and its parasitic
+* (mostly the array wiring and the preamplifier gate) at the reset level, so the two storage gates
+* see equal loads. Recount it whenever the line's parasitic changes.
 xref0 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref1 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref2 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2

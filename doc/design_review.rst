@@ -38,10 +38,11 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - Word lines and bit-line drivers are gated by the write window WIN, which is only granted in storage.
      - ``write_hold`` (row ``write_during_conversion``).
    * - R4
-     - With REF much smaller than the line, the storage loop's common mode settles with an 18 ns time
-       constant, so four cycles of storage leave 3 % of a starting error.
+     - With REF much smaller than the line, the common and differential modes of the storage loop mix, and
+       the stored difference settles with an 18 ns time constant, so four cycles leave 3 % of a starting error.
      - minor
-     - REF's capacitor equals the line's total capacitance.
+     - REF's capacitor equals the line's total capacitance. The common mode itself still settles passively
+       (the mirrored tail gives it no feedback), but it no longer reaches the stored difference.
      - ``storage`` prints the stored difference after 4 and 16 cycles at 160 and 320 MHz (row
        ``storage_common_mode``).
    * - R5

@@ -141,3 +141,15 @@ def test_main_prints_errors(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     codes.main(["codes", "write_hold"])
     assert "errors = 1" in capsys.readouterr().out
+
+
+def test_pattern_written_as_a_real_number(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".param pattern=3.0\n")
+    assert codes.pattern_of(deck) == 3
+    deck.write_text(".param pattern=3.5\n")
+    with pytest.raises(codes.MeasureError):
+        codes.pattern_of(deck)
+    deck.write_text(".param pattern=three\n")
+    with pytest.raises(codes.MeasureError):
+        codes.pattern_of(deck)

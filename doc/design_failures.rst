@@ -1,0 +1,96 @@
+Design failures
+===============
+
+Each entry gives what failed in a simulation of the first cut, its cause and the fix now in the design.
+
+SR latch load on the StrongARM outputs
+--------------------------------------
+
+The NAND SR latch sat directly on the StrongARM outputs. Its input capacitance depends on the state it
+holds, so the latch saw unequal loads and the residual offset at tt without mismatch read 1.6 mV, changing
+with the previous decision. Two equal inverters now buffer each StrongARM output, and the same run reads
+0.085 mV, one step of the offset staircase.
+
+Slow regeneration and a CMP glitch
+----------------------------------
+
+With the cross-coupled NMOS of the StrongARM at 0.5 µm length, both outputs dipped to about 0.7 V for
+300 ps on a small input, both buffer chains fired, and CMP pulsed high before settling low. The offset bench
+read -0.6 mV from it. The latch devices are now 0.3 µm long, the first buffer inverter has a low threshold,
+and the offset bench reads each decision just before the strobe falls.
+
+Preamplifier gain short of 10
+-----------------------------
+
+An input pair of 20 µm by 0.25 µm reached a gm/Id of 21, but its output resistance of about 100 kΩ held the
+gain to 7.8. The pair is now 40 µm by 0.5 µm with a 0.5 V load drop, which gives 9.4 at tt.
+
+Common mode of the storage loop
+-------------------------------
+
+The mirrored tail gives the storage loop no common-mode feedback (loop gain about 0.04), so LINE plus REF
+settles passively with the load resistance and the line capacitance. After four cycles, 52 mV of a 100 mV
+common offset remains at 160 MHz. Because REF's capacitance equals the line's, the difference still settles
+with the differential loop, and the stored error stays under 0.07 mV. The ``storage`` bench measures the
+difference, which is what the conversion uses.
+
+Redirection in ngspice control lines
+------------------------------------
+
+In a ``.control`` section, ``let x = a > b`` writes a file named ``b`` and leaves ``x`` equal to ``a``. The
+comparisons in the decks use ``gt`` and ``lt``.
+
+Time reversal in the Icarus shim
+--------------------------------
+
+d_cosim cannot abandon a time step. When Icarus changed an output more than the model's ``delay`` before
+the end of the analog step in progress, d_cosim truncated that step to the output's time, ngspice then
+retried at times behind Icarus's own, and the shim printed "time reversal in Icarus Shim VPI". This voided
+the 1 µs random run at tt, with a 10 ps delay and also with 0.2 ns input bridges. The d_cosim delay is now
+0.2 ns, twice the decks' 100 ps maximum step, so an output always falls within the step that made it. The
+control outputs' own delay is shortened by the same amount, so CLK to each control is unchanged.
+
+Clock-to-output of the bridges
+------------------------------
+
+``dac_bridge`` has no delay parameter. With its ramp time set to the register's clock-to-Q, the controls
+crossed half supply after half of it, which hid 0.35 ns of the trial path at ss. A ``d_buffer`` now carries
+the delay and the bridge ramps in 100 ps.
+
+High bit line collapsing during a write
+---------------------------------------
+
+At ff_hot and fs_hot, every selected cell that still held the old value drew read current from the high
+bit line while 64 rows were written at once. The 2 µm PMOS of the NAND3 data gate let that line fall to
+ground, no cell flipped, and ``zero_rows`` at ff_hot read 63 counts. The data gate PMOS is now 32 µm wide.
+At fs_hot the far end still dips to 0.61 V, and the write completes.
+
+Bottom plate below VSS at the row edge
+--------------------------------------
+
+With the QB-gated NMOS of the AND gate at 0.42 µm, the line's fall when the 64 group and the rows switch
+pulled a zero-weight bottom plate to -14 mV at tt in ``zero_rows`` and to -19.6 mV in a pattern run at tt,
+against the 20 mV of the review. The device is now 0.84 µm wide, and ``zero_rows`` reads -7.5 mV at tt.
+
+Initial conditions on a bit cell
+--------------------------------
+
+An ``.ic`` on Q and QB did not hold the cell's state at sf_cold, and the run started from the other state.
+Every bench writes its weights through the bit lines instead.
+
+Storage gate leakage under kickback
+-----------------------------------
+
+With the line 63 counts below REF at ff_hot, the preamplifier drives OUTN to VDD and the latch kickback lifts
+it above VDD on every strobe. The storage gate's 0.15 µm PMOS then leaked about 0.7 µA into the line, and
+``droop`` read 4.8 counts over 94 ns. Without strobes, or without the gate, the same bench drifted by about
+20 nA. The PMOS is now 0.35 µm long, and 6 µm wide to keep its on resistance at ss_cold, and ``droop`` reads
+0.07 count (with a 2 µm device of the same length).
+
+Preamplifier recovery at ss_cold
+--------------------------------
+
+With a 60 µA tail and 16.7 kΩ loads, the preamplifier output time constant was 0.51 ns at ss_cold against
+0.27 ns in the trial budget. After the bit 6 trial of the count of 27 it had not recovered when the bit 5
+strobe came, and the code read 33. The tail is now about 75 µA with 13.3 kΩ loads, the same 0.5 V drop, and
+the same run reads 27.
