@@ -16,12 +16,12 @@ decision time of the comparator for a half-count input of each sign
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* clock and strobe gate
+* clock and strobe gate, the column's own kit cell
 vclock clocksource 0 pulse(0 {vdd} 0 100p 100p {period / 2 - 100p} {period})
 rclock clocksource clock 500
 venable enablesource 0 pwl(0 {vdd} {store_end + 0.3n} {vdd} {store_end + 0.4n} 0)
 renable enablesource enableb 500
-xstrobe clock enableb vss vss vdd vdd strobe sky130_fd_sc_hd__nor2_1
+xstrobe clock enableb vss vss vdd vdd strobe sky130_fd_sc_hd__nor2_2
 
 * storage for four cycles
 vstore storesource 0 pwl(0 {vdd} {store_end} {vdd} {store_end + 100p} 0)

@@ -53,7 +53,8 @@ design and the run that covers it. A run marked as not built is listed in ``sign
    * - R6
      - A tail current set for 60 µA at ss_cold carries 81 to 96 µA at tt, and the energy reaches 27 pJ.
      - serious
-     - The tail is set for 60 µA at tt and the trial path at ss is budgeted with the lower current.
+     - The tail is set at tt against the energy limit, and the trial path at ss is checked with the slower
+       current. The first cut's 60 µA was too slow at ss_cold, and the tail is now about 75 µA.
      - ``random`` (row ``energy``) at tt; ``patterns`` at ss_cold.
    * - R7
      - At ss_cold the strobe gate and the CMP path leave the latches 1.4 ns instead of 2.5 ns.
