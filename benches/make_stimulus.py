@@ -1,4 +1,3 @@
-"""Writes the row stimulus of the column benches: python3 -m benches.make_stimulus (make stimulus)."""
 from pathlib import Path
 
 import numpy as np

@@ -100,12 +100,11 @@ def test_pattern_taken_from_the_last_param(tmp_path):
     assert codes.expected_codes("patterns", tmp_path, tmp_path) == [27, 63]
 
 
-def test_pattern_out_of_set_fails(tmp_path):
+@pytest.mark.parametrize("text", [".param pattern=9\n", ".param clock_mhz=160\n", ".param pattern=3.5\n",
+                                  ".param pattern=three\n"])
+def test_pattern_outside_the_set_fails(tmp_path, text):
     deck = tmp_path / "run.sp"
-    deck.write_text(".param pattern=9\n")
-    with pytest.raises(codes.MeasureError):
-        codes.pattern_of(deck)
-    deck.write_text(".param clock_mhz=160\n")
+    deck.write_text(text)
     with pytest.raises(codes.MeasureError):
         codes.pattern_of(deck)
 
@@ -147,9 +146,3 @@ def test_pattern_written_as_a_real_number(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text(".param pattern=3.0\n")
     assert codes.pattern_of(deck) == 3
-    deck.write_text(".param pattern=3.5\n")
-    with pytest.raises(codes.MeasureError):
-        codes.pattern_of(deck)
-    deck.write_text(".param pattern=three\n")
-    with pytest.raises(codes.MeasureError):
-        codes.pattern_of(deck)

@@ -31,3 +31,8 @@ def test_committed_stimulus_is_current():
     for name, text in (("pattern_rows.inc", make_stimulus.pattern_rows()), ("random_rows.inc", make_stimulus.random_rows()),
                        ("hold_rows.inc", make_stimulus.hold_rows())):
         assert (make_stimulus.HERE / name).read_text() == text
+
+
+def test_committed_expected_codes_are_current():
+    _, _, counts = make_stimulus.random_set()
+    assert (make_stimulus.HERE / "random_expected.txt").read_text().split() == [str(count) for count in counts]
