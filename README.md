@@ -44,13 +44,13 @@ The design review's own rows are judged in the same run.
 | zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -10.1 to -4.9 mV | all five, patterns 1, 2 and 6 |
 | zero_weight_shift, line shift from 63 driven zero-weight rows (R1) | ≤ 0.05 count | 0.0006 count | all five |
 | store_pulses over 160 cycles (R2) | exactly 10 | 10 | tt |
-| strobe_delay, CLK fall to strobe (R2) | ≤ 0.76 ns | 0.35 ns | ss_cold |
+| strobe_delay, CLK fall to strobe (R2) | ≤ 0.76 ns | 0.22 ns | ss_cold |
 | write_during_conversion, 32 rows written between bit 5 and bit 4 (R3) | 0 wrong codes | 0 | tt |
 | storage_common_mode, error after 4 cycles from a 100 mV common offset, 10 samples (R4) | ≤ 0.4 mV | 0.097 mV | tt, 160 and 320 MHz |
-| decision_time, strobe to CMP for half a count (R7) | ≤ 1.2 ns | 0.61 ns | ss_cold |
+| decision_time, strobe to CMP for half a count (R7) | ≤ 1.2 ns | 0.58 ns | ss_cold |
 
-The unmet rows and the parts not built yet stand in `signoff/pending`. The random bench runs ten conversions
-rather than eight, so that the same 160 cycles also count the STORE pulses of R2.
+The rows and parts not built yet stand in `signoff/pending`. The random bench runs ten conversions, 160
+cycles, so that the same run also counts the STORE pulses of R2.
 
 ## Use
 
@@ -66,8 +66,8 @@ that every failing item stands in `signoff/pending`.
 
 `.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`.
 
-One pattern run takes 3.4 to 4.2 minutes at ss_cold while eight runs share the machine (205 to 254 s in the
-CI run above), and the random run of 1.06 µs took 16 minutes. The whole of `.ci/run` took 33 minutes on 8
+One pattern run took 4.3 to 4.7 minutes at ss_cold while eight runs shared the machine (256 to 284 s in the
+CI run above), and the random run of 1.06 µs took 14 minutes. The whole of `.ci/run` took 32 minutes on 8
 cores.
 
 ## Design
