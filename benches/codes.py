@@ -112,7 +112,7 @@ def pattern_of(deck):
         raise MeasureError(f"{deck} sets pattern to {found[-1]}") from None
     pattern = int(value)
     if pattern != value or not 0 <= pattern < len(pattern_counts()):
-        raise MeasureError(f"pattern {pattern} is not in the pattern set")
+        raise MeasureError(f"pattern {found[-1]} is not in the pattern set")
     return pattern
 
 
