@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.make_stimulus import first_weights, pattern_counts
+from benches.make_stimulus import EVERY_COUNT_CHUNK, ROWS, first_weights, hard_counts, pattern_counts
 
 CYCLES_PER_CONVERSION = 16
 VALID_TO_START_CYCLES = 14
@@ -101,19 +101,23 @@ def falling_edges_within(table, name, vdd, window):
     return int(np.sum((falls > window[0]) & (falls < window[1])))
 
 
-def pattern_of(deck):
-    """The pattern that signoff set last in the run's deck; the last .param wins in ngspice."""
-    found = re.findall(r"(?im)^\.param\s+pattern\s*=\s*(\S+)\s*$", Path(deck).read_text())
+def whole_parameter(deck, name, stop):
+    """The whole number that signoff set last for name in the run's deck, from 0 to stop - 1; the last .param wins."""
+    found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$", Path(deck).read_text())
     if not found:
-        raise MeasureError(f"{deck} sets no pattern")
+        raise MeasureError(f"{deck} sets no {name}")
     try:
         value = float(found[-1])
     except ValueError:
-        raise MeasureError(f"{deck} sets pattern to {found[-1]}") from None
-    pattern = int(value)
-    if pattern != value or not 0 <= pattern < len(pattern_counts()):
-        raise MeasureError(f"pattern {found[-1]} is not in the pattern set")
-    return pattern
+        raise MeasureError(f"{deck} sets {name} to {found[-1]}") from None
+    whole = int(value)
+    if whole != value or not 0 <= whole < stop:
+        raise MeasureError(f"{name} {found[-1]} is outside 0 to {stop - 1}")
+    return whole
+
+
+def pattern_of(deck):
+    return whole_parameter(deck, "pattern", len(pattern_counts()))
 
 
 def expected_codes(bench, folder, root):
@@ -126,6 +130,11 @@ def expected_codes(bench, folder, root):
         return [int(word) for word in path.read_text().split()]
     if bench == "write_hold":
         return [0, 32]
+    if bench == "hard_counts":
+        return hard_counts()
+    if bench == "every_count":
+        first = whole_parameter(folder / "run.sp", "first", ROWS + 1)
+        return list(range(first, min(first + EVERY_COUNT_CHUNK, ROWS + 1)))
     raise MeasureError(f"no expected codes for bench {bench}")
 
 

@@ -146,3 +146,22 @@ def test_pattern_written_as_a_real_number(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text(".param pattern=3.0\n")
     assert codes.pattern_of(deck) == 3
+
+
+def test_every_count_chunk_from_first(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".param first=0\n.param first=52\n")
+    assert codes.expected_codes("every_count", tmp_path, tmp_path) == list(range(52, 65))
+    deck.write_text(".param first=13\n")
+    assert codes.expected_codes("every_count", tmp_path, tmp_path) == list(range(13, 26))
+
+
+@pytest.mark.parametrize("text", [".param first=65\n", ".param first=-1\n", ".param first=x\n", ".param pattern=1\n"])
+def test_every_count_without_a_valid_first_fails(tmp_path, text):
+    (tmp_path / "run.sp").write_text(text)
+    with pytest.raises(codes.MeasureError):
+        codes.expected_codes("every_count", tmp_path, tmp_path)
+
+
+def test_hard_counts_expected_in_order(tmp_path):
+    assert codes.expected_codes("hard_counts", tmp_path, tmp_path)[:2] == [32, 16]

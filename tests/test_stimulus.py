@@ -36,3 +36,34 @@ def test_committed_stimulus_is_current():
 def test_committed_expected_codes_are_current():
     _, _, counts = make_stimulus.random_set()
     assert (make_stimulus.HERE / "random_expected.txt").read_text().split() == [str(count) for count in counts]
+
+
+def test_trial_residues_of_forty():
+    # the worked case: the 16 group returns while the 8 group falls with half a count left
+    assert make_stimulus.trial_residues(40) == [-23.5, 8.5, -7.5, 0.5, -3.5, -1.5, -0.5]
+
+
+def test_last_residue_gives_the_count():
+    for count in range(65):
+        residues = make_stimulus.trial_residues(count)
+        assert abs(residues[-1]) == 0.5
+        code = sum(2 ** (6 - index) for index, residue in enumerate(residues) if residue > 0)
+        assert code == count
+
+
+def test_hard_counts_hold_the_worked_cases():
+    counts = make_stimulus.hard_counts()
+    assert counts[0] == 32 and {8, 40, 16, 47}.issubset(counts)
+    assert 48 not in counts and 63 not in counts and 0 not in counts
+    assert make_stimulus.hardness(32) > make_stimulus.hardness(16) > make_stimulus.hardness(8)
+
+
+def test_spread_rows_drive_the_count():
+    for count in (0, 1, 27, 40, 64):
+        assert sum(make_stimulus.spread_rows(count)) == count
+    assert make_stimulus.spread_rows(1) == [1] + [0] * 63
+
+
+def test_committed_count_stimulus_is_current():
+    for name, text in (("hard_rows.inc", make_stimulus.hard_rows()), ("every_count_rows.inc", make_stimulus.every_count_rows())):
+        assert (make_stimulus.HERE / name).read_text() == text
