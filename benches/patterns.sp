@@ -26,7 +26,7 @@ rd d_source d 200
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100p $&stop_time
+tran 100p $&stop_time 0 $&max_step
 * lowest bottom plate of two zero-weight rows during the search, judged for patterns 1, 2 and 6
 meas tran bottom1 min v(xcolumn.xarray.xcell1.bot) from=$&search_start to=$&search_end
 meas tran bottom62 min v(xcolumn.xarray.xcell62.bot) from=$&search_start to=$&search_end

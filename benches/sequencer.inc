@@ -11,11 +11,21 @@ asequencer_compare [cmp_l] [sequencer_cmp] sequencer_setup
 .model sequencer_setup adc_bridge (in_low={vdd/2} in_high={vdd/2}
 + rise_delay={cmp_setup_ns*1e-9+10e-12} fall_delay={cmp_setup_ns*1e-9+10e-12})
 
+* clock to output of the routed sequencer
+* sequencer_output_ns is the limit that the routed sequencer must meet from CLK to each control output,
+* register, clock tree and output buffer together. The bench applies it in full: the d_cosim delay and a
+* d_buffer carry it, less the 10 ps of the input bridge and the 50 ps that the 100 ps bridge ramp takes to
+* reach half supply, because dac_bridge has no delay of its own.
+.param sequencer_output_ns={1.85*logic_clock_to_q_ns}
+
 * sequencer logic in Icarus
-* The d_cosim delay must exceed the decks' 100 ps maximum step. With a shorter one, an output that Icarus
+* The d_cosim delay must exceed the deck's maximum step. With a shorter one, an output that Icarus
 * made inside a step truncated that step behind Icarus's own time, and the shim, which cannot step back,
-* reported "time reversal in Icarus Shim VPI". The output delays below are shortened by the same amount.
-.param cosim_delay_ns = 0.2
+* reported "time reversal in Icarus Shim VPI". The d_cosim delay therefore takes all of the clock to output
+* but 80 ps, so that the maximum step can follow the corner (1.17 ns at ss_cold, 0.28 ns at ff_hot).
+.param cosim_delay_ns={sequencer_output_ns-0.08}
+.param max_step_ns={cosim_delay_ns-0.05}
+.csparam max_step={max_step_ns*1e-9}
 * input bits from the highest are CLK RST_N CMP WE
 * output bits from the highest are STORE EN HALF STROBE_EN WIN DAC6 to DAC0 CODE6 to CODE0 VALID
 asequencer [sequencer_clk sequencer_rst_n sequencer_cmp sequencer_we]
@@ -26,12 +36,7 @@ asequencer [sequencer_clk sequencer_rst_n sequencer_cmp sequencer_we]
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 + delay={cosim_delay_ns*1e-9}
 
-* controls with the routed block's clock to output
-* sequencer_output_ns is the limit that the routed sequencer must meet from CLK to each control output,
-* register, clock tree and output buffer together. The bench applies it in full: a d_buffer carries it,
-* less the 10 ps of the input bridge, the delay of d_cosim and the 50 ps that the 100 ps bridge ramp takes to
-* reach half supply, because dac_bridge has no delay of its own.
-.param sequencer_output_ns={1.85*logic_clock_to_q_ns}
+* controls with the rest of the clock to output
 adelay_store sequencer_store delayed_store sequencer_register
 adelay_en sequencer_en delayed_en sequencer_register
 adelay_half sequencer_half delayed_half sequencer_register

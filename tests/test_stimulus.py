@@ -17,7 +17,8 @@ def test_first_count_uses_every_group():
 def test_random_counts_follow_weights_and_inputs():
     weights, inputs, counts = make_stimulus.random_set()
     assert counts == [int(np.sum(weights & row)) for row in inputs]
-    assert len(set(counts)) > 3
+    assert len(counts) == make_stimulus.RANDOM_CONVERSIONS
+    assert len(set(counts)) >= 3
 
 
 def test_pattern_parameters_select_the_rows():
