@@ -16,12 +16,11 @@ decision time of the comparator for a half-count input of each sign
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* clock and strobe gate, the column's own kit cell
+* clock and decision enable
 vclock clocksource 0 pulse(0 {vdd} 0 100p 100p {period / 2 - 100p} {period})
 rclock clocksource clock 500
-venable enablesource 0 pwl(0 {vdd} {store_end + 0.3n} {vdd} {store_end + 0.4n} 0)
-renable enablesource enableb 500
-xstrobe clock enableb vss vss vdd vdd strobe sky130_fd_sc_hd__nor2_2
+venable enablesource 0 pwl(0 0 {store_end + 0.3n} 0 {store_end + 0.4n} {vdd})
+renable enablesource enable 500
 
 * storage for four cycles
 vstore storesource 0 pwl(0 {vdd} {store_end} {vdd} {store_end + 100p} 0)
@@ -30,7 +29,7 @@ vstoreb storebsource 0 pwl(0 0 {store_end} 0 {store_end + 100p} {vdd})
 rstoreb storebsource storeb 500
 
 * device under test
-xcomparator line ref outp outn strobe cmp vdd vss comparator
+xcomparator line ref outp outn clock enable cmp vdd vss comparator
 xswitch store storeb line ref outn outp vdd vss line_switch
 xbuffer cmp vss vss vdd vdd cmpbuffered sky130_fd_sc_hd__buf_2
 
@@ -68,7 +67,7 @@ rhold holdsource hold 500
 xcoupleref ref hold sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 .control
-save clock strobe cmp line ref
+save clock xcomparator.strobe cmp line ref
 tran 20p $&stop_time
 let threshold = vdd_level / 2
 let difference = v(line) - v(ref)
@@ -84,9 +83,9 @@ let cmp_low = -1
 let high_from = store_end + 1.5 * period - 0.5n
 let low_from = store_end + 2.5 * period - 0.5n
 meas tran clock_edge when v(clock)=$&threshold fall=1 td=$&high_from
-meas tran strobe_high when v(strobe)=$&threshold rise=1 td=$&high_from
+meas tran strobe_high when v(xcomparator.strobe)=$&threshold rise=1 td=$&high_from
 meas tran cmp_high when v(cmp)=$&threshold rise=1 td=$&high_from
-meas tran strobe_low when v(strobe)=$&threshold rise=1 td=$&low_from
+meas tran strobe_low when v(xcomparator.strobe)=$&threshold rise=1 td=$&low_from
 meas tran cmp_low when v(cmp)=$&threshold fall=1 td=$&low_from
 
 * each decision must still stand just before its strobe falls

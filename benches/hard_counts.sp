@@ -11,7 +11,7 @@ vd d_source 0 pwl(0 0 {t0+4.75*period} 0 {t0+4.75*period+edge} {vdd})
 rd d_source d 200
 
 .save v(clk) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.csparam stop_time={t0+120.5*period}
+.csparam stop_time={t0+125.5*period}
 
 .control
 set wr_singlescale

@@ -26,12 +26,14 @@ rstore storesource store 500
 vstoreb storebsource 0 pulse({vdd} 0 -1n 100p 100p {store_end + 0.95n} 1)
 rstoreb storebsource storeb 500
 
-* one strobe a cycle while the clock is low
-vstrobe strobesource 0 pulse(0 {vdd} {first_strobe} 100p 100p {period/2 - 100p} {period})
-rstrobe strobesource strobe 500
+* clock from the end of storage, decisions enabled with it
+vclock clocksource 0 pulse(0 {vdd} {store_end} 100p 100p {period/2 - 100p} {period})
+rclock clocksource clock 500
+venable enablesource 0 pwl(0 0 {store_end} 0 {store_end + 100p} {vdd})
+renable enablesource enable 500
 
 * device under test
-xcomparator line ref outp outn strobe cmp vdd vss comparator
+xcomparator line ref outp outn clock enable cmp vdd vss comparator
 xswitch store storeb line ref outn outp vdd vss line_switch
 xbuffer cmp vss vss vdd vdd cmpbuffered sky130_fd_sc_hd__buf_2
 

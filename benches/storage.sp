@@ -26,7 +26,7 @@ vstrobe strobesource 0 0
 rstrobe strobesource strobe 500
 
 * device under test
-xcomparator line ref outp outn strobe cmp vdd vss comparator
+xcomparator line ref outp outn strobe strobe cmp vdd vss comparator
 xswitch store storeb line ref outn outp vdd vss line_switch
 xbuffer cmp vss vss vdd vdd cmpbuffered sky130_fd_sc_hd__buf_2
 

@@ -24,7 +24,7 @@ rwin win_source win 300
 
 * line loads, comparator with the strobe held low
 xswitch store storeb line ref outn outp supply 0 line_switch
-xcomparator line ref outp outn strobe cmp supply 0 comparator
+xcomparator line ref outp outn strobe strobe cmp supply 0 comparator
 vstrobe strobe_source 0 0
 rstrobe strobe_source strobe 300
 ccmp cmp 0 5f

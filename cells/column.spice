@@ -29,10 +29,8 @@ xdac2 DAC2_L VSS VSS VDDD VDDD db2 sky130_fd_sc_hd__inv_2
 xdac1 DAC1_L VSS VSS VDDD VDDD db1 sky130_fd_sc_hd__inv_2
 xdac0 DAC0_L VSS VSS VDDD VDDD db0 sky130_fd_sc_hd__inv_2
 
-* latch strobe
-* the strobe follows the CLK fall through one gate and never crosses a bridge
-xstrobeenable STROBE_EN_L VSS VSS VDDD VDDD strobe_enb sky130_fd_sc_hd__inv_1
-xstrobe CLK strobe_enb VSS VSS VDDD VDDD strobe sky130_fd_sc_hd__nor2_2
+* decision enable
+xstrobe_enable STROBE_EN_L VSS VSS VDDD VDDD strobe_en sky130_fd_sc_hd__buf_1
 xdecision cmp VSS VSS VDDD VDDD CMP_L sky130_fd_sc_hd__buf_2
 
 * row drivers
@@ -119,5 +117,5 @@ xarray line bl blb VDD VSS
 + array
 xdac line ref db6 db5 db4 db3 db2 db1 db0 halfb VDD VSS dac
 xswitch store storeb line ref outn outp VDD VSS line_switch
-xcomparator line ref outp outn strobe cmp VDD VSS comparator
+xcomparator line ref outp outn CLK strobe_en cmp VDD VSS comparator
 .ends column

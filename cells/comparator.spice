@@ -1,4 +1,13 @@
-.subckt comparator INP INN OUTP OUTN STROBE CMP VDD VSS
+.subckt comparator INP INN OUTP OUTN CLOCK ENABLE CMP VDD VSS
+
+* decision timing
+* The preamplifier outputs are shorted while CLOCK is high, so that each trial starts from equal outputs
+* whatever the last residue was, and the DAC settles meanwhile. The latch strobe follows the CLOCK fall
+* through a kit delay gate, which gives the released preamplifier about 0.4 ns to build up the new residue.
+xenable ENABLE VSS VSS VDD VDD enableb sky130_fd_sc_hd__inv_1
+xclock_late CLOCK VSS VSS VDD VDD clock_late sky130_fd_sc_hd__dlygate4sd1_1
+xstrobe clock_late enableb VSS VSS VDD VDD STROBE sky130_fd_sc_hd__nor2_2
+xequalise CLOCK ENABLE VSS VSS VDD VDD equaliseb sky130_fd_sc_hd__nand2_1
 
 * tail bias
 * about 5 uA at tt, the share of the bias branch in the energy budget
@@ -20,6 +29,10 @@ xminn OUTP INN tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=5.8 as=7.25 pd=42.
 * about 13.3 kOhm, a 0.5 V drop at 37 uA
 xrloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=1 l=40
 xrloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=1 l=40
+
+* output equaliser
+* a few kOhm against the 13.3 kOhm loads, and narrow, so that it adds little to the output nodes
+xmequalise OUTP equaliseb OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * strongarm latch
 xmlatchtail latchtail STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -8,7 +8,9 @@ xplate6_p plate6 DB6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=10 ad=0.58 as=
 xplate6_n plate6 DB6 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplate5_p plate5 DB5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplate5_n plate5 DB5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplate4_p plate4 DB4 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* The 16 group's pmos is 5 um, a quarter of the 64 group's. At 2.5 um its plate rose with a 0.45 ns time
+* constant at ss_cold, and a trial that returned it while lowering the 8 group had not settled at the strobe.
+xplate4_p plate4 DB4 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xplate4_n plate4 DB4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplate3_p plate3 DB3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xplate3_n plate3 DB3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -28,17 +28,23 @@ module sequencer (
         phase_next = phase + 4'd1;
         first_next = first;
         hold_next  = 1'b0;
-        if (WIN) begin
+        if (first) begin
+            // The storage after reset runs sixteen cycles, then joins the schedule where the line floats. A write
+            // granted within it holds the count at 12, so that four full storage cycles follow the grant and a
+            // write never shortens the settling from power-up.
+            hold_next = WE;
+            if ((WE || WIN) && phase >= 4'd12) begin
+                phase_next = 4'd12;
+            end else if (phase == 4'd15) begin
+                first_next = 1'b0;
+                phase_next = 4'd4;
+            end
+        end else if (WIN) begin
             hold_next  = WE;
             phase_next = 4'd0;
-        end else if ((phase == 4'd0 || first) && WE) begin
+        end else if (phase == 4'd0 && WE) begin
             hold_next  = 1'b1;
             phase_next = 4'd0;
-            first_next = 1'b0;
-        end else if (first && phase == 4'd15) begin
-            // The storage after reset runs sixteen cycles, then joins the schedule where the line floats.
-            first_next = 1'b0;
-            phase_next = 4'd4;
         end
     end
 
