@@ -1,11 +1,12 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL = rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: rtl stimulus patterns pytest signoff test
+.PHONY: rtl stimulus patterns pytest signoff test every-count mismatch-sweep
 
 rtl: build/rtl/sequencer.vvp
 
@@ -27,3 +28,11 @@ signoff: rtl
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff
+
+# longer sweeps outside CI, recorded in doc/sweeps.rst
+every-count: rtl
+	$(SIGNOFF) sim benches/sweeps.toml every_count --corner ss_cold,sf_cold -j $(JOBS) --out build/sweeps/every_count
+
+mismatch-sweep: rtl
+	$(SIGNOFF) sim signoff/dulmac.toml patterns --corner ss_cold --at pattern=0,1,2,3,4,5,6 --at clock_mhz=160 \
+		--samples 10 -j $(JOBS) --out build/sweeps/mismatch

@@ -1,5 +1,7 @@
 line droop over one conversion
 .option num_threads=1
+* KLU factors the column's matrix about five times faster than the default solver
+.option klu
 .param period=6.25n edge=100p
 .include ../cells/array.spice
 .include ../cells/column.spice

@@ -16,7 +16,7 @@ rd d_source d 200
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100p $&stop_time
+tran 100p $&stop_time 0 $&max_step
 wrdata codes.txt v(clk) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -13,7 +13,7 @@ rd d_source d 200
 
 .save v(clk) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(store_l) i(vanalog)
 * the energy window runs to the end of the last conversion, phase 0 of the next
-.csparam stop_time={t0+72.5*period}
+.csparam stop_time={t0+77.5*period}
 
 .control
 set wr_singlescale

@@ -1,5 +1,7 @@
 line step per count at both ends of the array and in the dac
 .option num_threads=1
+* KLU factors the column's matrix about five times faster than the default solver
+.option klu
 .include ../cells/array.spice
 
 * supply

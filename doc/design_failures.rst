@@ -46,9 +46,11 @@ Time reversal in the Icarus shim
 d_cosim cannot abandon a time step. When Icarus changed an output more than the model's ``delay`` before
 the end of the analog step in progress, d_cosim truncated that step to the output's time, ngspice then
 retried at times behind Icarus's own, and the shim printed "time reversal in Icarus Shim VPI". This voided
-the 1 µs random run at tt, with a 10 ps delay and also with 0.2 ns input bridges. The d_cosim delay is now
-0.2 ns, twice the decks' 100 ps maximum step, so an output always falls within the step that made it. The
-control outputs' own delay is shortened by the same amount, so CLK to each control is unchanged.
+the 1 µs random run at tt, with a 10 ps delay and also with 0.2 ns input bridges. The d_cosim delay must
+therefore exceed the deck's maximum step, so that an output always falls within the step that made it. It
+now carries all of the clock-to-output but 80 ps, and the column decks' maximum step is 50 ps under it
+(1.17 ns at ss_cold, 0.28 ns at ff_hot), which also shortens the runs. A ``d_buffer`` carries the rest, so
+CLK to each control is unchanged.
 
 Clock-to-output of the bridges
 ------------------------------

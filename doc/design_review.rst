@@ -29,7 +29,7 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - serious
      - Bridges with ``in_low`` equal to ``in_high`` at VDD/2, every delay set, ``out_high`` at the corner's
        VDD, clock-to-Q from ``logic_clock_to_q_ns``, and the strobe made from CLK by a kit NOR2.
-     - ``random`` counts STORE pulses over 160 cycles (row ``store_pulses``); ``decision`` prints CLK fall to
+     - ``random`` counts one STORE pulse a conversion over its four conversions (row ``store_pulses``); ``decision`` prints CLK fall to
        strobe and strobe to CMP at ss_cold (rows ``strobe_delay`` and ``decision_time``).
    * - R3
      - A write of 32 rows between the bit 5 and bit 4 decisions changes the count half-way, so the code is
@@ -65,7 +65,8 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - A DAC group one unit short corrupts 32 of the 65 codes, yet counts 0, 1, 32, 63 and 64 come out exact.
      - minor
      - Each pattern run first converts a count of 27, which uses every group.
-     - ``patterns``; the planted short group is not built yet.
+     - ``patterns``; ``dac_weights`` with the planted fault ``fault_dac_group`` (one unit left out of the
+       16 group), which fails ``dac_weight_error``.
    * - R9
      - CODE loaded on the edge that registers bit 0 takes the trial value, so 0 reads 1 and 64 reads 65.
      - minor
@@ -92,3 +93,50 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - WIN is a registered grant, raised only after WE is sampled high in the first storage cycle and held
        until WE is low, after which four full storage cycles run.
      - ``write_hold``; ``patterns`` and ``random`` write through the grant.
+   * - R10
+     - The kit's sign-off library gives the MIM unit a mismatch of 0.22 %, its older model file 1.4 %. With
+       the older figure the model's yield at ss_cold falls to about 96 %, under the 99 % limit.
+     - serious
+     - The 2 µm unit stays. Every simulation uses the sign-off library, and the model will report the yield
+       under both figures.
+     - ``dac_weights`` at ss_cold with 20 samples (rows ``dac_weight_error`` and ``dac_weight_sigma``; the
+       sigma of the 64 group's error must lie within half and twice the 0.050 count that 0.209 % a unit
+       gives). The model is not built yet.
+   * - R11
+     - Offset, noise, droop, row coupling and the cell-to-DAC gain error were each allowed a large share of
+       the same half count.
+     - serious
+     - One margin table shares the half count; the row coupling is budgeted at Cu/1024 a row.
+     - ``zero_rows`` (row ``zero_weight_shift``); ``noise`` prints the comparator's input noise estimate
+       (row ``comparator_noise``, reported). The model that prints each term is not built yet.
+   * - R12
+     - CI outgrew 30 minutes and 200 CPU-minutes before the array was even extracted.
+     - serious
+     - The column decks use KLU with bypass and a maximum step set by the clock-to-output, the offset is
+       found by a coarse and a fine search, and the random run converts four counts.
+     - The CI time and each bench's CPU time, measured and given in the README.
+   * - R13
+     - Capacitance-only extraction drops the bit-line resistance behind the 64-row write at fs_hot.
+     - serious
+     - Bit lines drawn for at most 60 Ω end to end.
+     - Not built yet: the drawn array is listed in ``signoff/pending``.
+   * - R14
+     - Inner-node probes of the pattern deck break on a flat extracted netlist.
+     - minor
+     - The probed bottom plates are labelled in the array's top cell.
+     - Not built yet: the drawn array is listed in ``signoff/pending``.
+   * - R15
+     - RST_N released within a flip-flop's recovery time of a CLK edge leaves registers out of step.
+     - minor
+     - A two-flop reset synchroniser.
+     - Not built yet: the sequencer bench is listed in ``signoff/pending``.
+   * - R16
+     - At ss_cold a trial that returns the 16 group while lowering the 8 group with half a count left does
+       not settle before the strobe, so 8 reads 7 and 40 reads 39; at 176 MHz the trial path has no margin.
+     - fatal
+     - The 16 group's plate PMOS is scaled with the group (5 µm), the preamplifier outputs are equalised
+       while CLK is high in the decision cycles, and the strobe follows the CLK fall through a kit delay
+       gate.
+     - ``hard_counts`` at ss_cold and sf_cold (row ``hard_codes``) and at 176 MHz at ss_cold (row
+       ``hard_codes_margin``); every count from 0 to 64 at ss_cold and sf_cold by ``make every-count``,
+       recorded in ``doc/sweeps.rst``.
