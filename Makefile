@@ -6,7 +6,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL = rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: rtl stimulus patterns pytest signoff test every-count mismatch-sweep
+.PHONY: rtl stimulus patterns pytest signoff test every-count mismatch-sweep crossed
 
 rtl: build/rtl/sequencer.vvp
 
@@ -36,3 +36,13 @@ every-count: rtl
 mismatch-sweep: rtl
 	$(SIGNOFF) sim signoff/dulmac.toml patterns --corner ss_cold --at pattern=0,1,2,3,4,5,6 --at clock_mhz=160 \
 		--samples 10 -j $(JOBS) --out build/sweeps/mismatch
+
+# block benches at the crossings of benches/crossed.toml, outside CI, two runs at a time
+CROSSINGS = ss_fast_supply_hot,ff_slow_supply_cold,ff_slow_supply_hot,sf_fast_supply_cold,fs_slow_supply_hot,ss_passives_low,ff_passives_high
+CROSSED_BENCHES = decision storage_loop offset storage step zero_rows droop dac_weights
+crossed:
+	status=0; for bench in $(CROSSED_BENCHES); do \
+		at=; if [ $$bench = storage ]; then at="--at clock_mhz=160"; fi; \
+		$(SIGNOFF) sim benches/crossed.toml $$bench --corner $(CROSSINGS) --samples 0 $$at -j 2 \
+			--out build/crossed/$$bench || status=1; \
+	done; exit $$status
