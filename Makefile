@@ -34,8 +34,7 @@ every-count: rtl
 	$(SIGNOFF) sim benches/sweeps.toml every_count --corner ss_cold,sf_cold -j $(JOBS) --out build/sweeps/every_count
 
 mismatch-sweep: rtl
-	$(SIGNOFF) sim signoff/dulmac.toml patterns --corner ss_cold --at pattern=0,1,2,3,4,5,6 --at clock_mhz=160 \
-		--samples 10 -j $(JOBS) --out build/sweeps/mismatch
+	$(SIGNOFF) sim benches/sweeps.toml pattern_samples --corner ss_cold -j $(JOBS) --out build/sweeps/mismatch
 
 # block benches at the crossings of benches/crossed.toml, outside CI, two runs at a time
 CROSSINGS = ss_fast_supply_hot,ff_slow_supply_cold,ff_slow_supply_hot,sf_fast_supply_cold,fs_slow_supply_hot,ss_passives_low,ff_passives_high

@@ -3,9 +3,11 @@
 * decision timing
 * The preamplifier outputs are shorted while CLOCK is high, so that each trial starts from equal outputs
 * whatever the last residue was, and the DAC settles meanwhile. The latch strobe follows the CLOCK fall
-* through a kit delay gate, which gives the released preamplifier about 0.4 ns to build up the new residue.
+* through a kit delay gate, which gives the released preamplifier time to build up the new residue. The
+* gate is a dlygate4sd3, whose delay hardly moves over the corners (0.28 ns at ss_cold and at ff_hot), so
+* that the build-up is not cut short at the fast corners, where it divides the latch offset.
 xenable ENABLE VSS VSS VDD VDD enableb sky130_fd_sc_hd__inv_1
-xclock_late CLOCK VSS VSS VDD VDD clock_late sky130_fd_sc_hd__dlygate4sd1_1
+xclock_late CLOCK VSS VSS VDD VDD clock_late sky130_fd_sc_hd__dlygate4sd3_1
 xstrobe clock_late enableb VSS VSS VDD VDD STROBE sky130_fd_sc_hd__nor2_2
 xequalise CLOCK ENABLE VSS VSS VDD VDD equaliseb sky130_fd_sc_hd__nand2_1
 

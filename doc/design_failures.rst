@@ -96,3 +96,48 @@ With a 60 µA tail and 16.7 kΩ loads, the preamplifier output time constant was
 0.27 ns in the trial budget. After the bit 6 trial of the count of 27 it had not recovered when the bit 5
 strobe came, and the code read 33. The tail is now about 75 µA with 13.3 kΩ loads, the same 0.5 V drop, and
 the same run reads 27.
+
+DAC trial not settled at ss_cold
+--------------------------------
+
+In the hard-count run at ss_cold and 160 MHz the count of 40 read 39 and the count of 8 read 7. Their
+fourth trial returns the 16 group high while it lowers the 8 group, from 7.5 counts below to half a count
+above. A copy of the deck that converts 40 and then 8, with the plates, the line and the preamplifier
+outputs saved, showed the cause. The 16 group's plate rose through a 2.5 µm PMOS with a time constant of about 0.45 ns and was still at
+1.33 V 1 ns after the controls changed. The line reached its final +5.4 mV only 0.2 ns before the strobe,
+and the preamplifier output, on its way back from -550 mV, was still -26 mV when the latch fired. The PMOS
+is now 5 µm, scaled with the group as the 64 and 32 groups' are, and both counts are exact.
+
+The same hard counts at 176 MHz then showed the second part of the cause. After a trial of 31.5 counts
+below (the count of 32) the preamplifier output sat at -1.07 V, pushed beyond its rails by the latch
+kickback, and took 1.9 ns to recover, so at the strobe it read -0.5 mV for an input of half a count
+above. The preamplifier outputs are now shorted by a PMOS while CLK is high in the decision cycles, and the
+strobe follows the CLK fall through a kit delay gate. Each trial therefore starts from equal outputs. With
+the first delay gate (0.49 ns at ss_cold) the smallest preamplifier output at a strobe over the hard counts
+at ss_cold and 176 MHz was 23.2 mV for half a count, and it no longer depended on the previous trial. The
+gate was then changed for the fast corners' offset (below), which moves the strobe 0.1 ns later at
+ss_cold.
+
+First storage shortened by a write
+----------------------------------
+
+A write granted during the storage after reset cleared the first-storage state, so the first conversion
+came four cycles after the write and not sixteen cycles after reset. The line starts far from its stored
+level (in simulation it jumps by about 0.8 V when the DAC plates rise at reset), and at ss_cold the
+storage loop had left 2.5 mV (160 MHz) and 5.4 mV (176 MHz) of unsettled difference when STORE fell, 0.7
+count at 176 MHz. The sequencer now keeps the first storage for sixteen cycles after reset, and a write
+within it holds the count so that four full storage cycles still follow the grant.
+
+Residual offset at the fast corners after the equaliser
+-------------------------------------------------------
+
+With the equaliser, the latch sees the preamplifier output only as far as it has built up between the CLK
+fall and the strobe. The first delay gate, a dlygate4sd1, held the strobe 0.49 ns after the CLK fall at
+ss_cold but only about 0.2 ns at ff_hot, so there the latch offset was divided by a gain near 4 and the
+``offset`` bench read a residual sigma of 1.01 mV over 6 samples, against the 1 mV limit. The gate is now a
+dlygate4sd3, whose delay hardly moves over the corners (0.28 ns at ss_cold and at ff_hot in a probe of
+the kit cell). The strobe follows the CLK fall by 0.58 ns at ss_cold and 0.40 ns at ff_hot, and the residual
+sigma over 30 samples reads 0.60 mV at ss_cold, 0.58 mV at sf_cold, 0.74 mV at tt, 0.85 mV at fs_hot and
+0.93 mV at ff_hot. Before the equaliser the same bench read 0.49 to 0.67 mV, so the fast corners keep less
+margin than before. Releasing the equaliser on a delayed clock once the DAC has settled, in place of at the
+CLK fall, would give the preamplifier its full gain there. It is not built yet.
