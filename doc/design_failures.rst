@@ -103,8 +103,8 @@ DAC trial not settled at ss_cold
 In the hard-count run at ss_cold and 160 MHz the count of 40 read 39 and the count of 8 read 7. Their
 fourth trial returns the 16 group high while it lowers the 8 group, from 7.5 counts below to half a count
 above. A copy of the deck that converts 40 and then 8, with the plates, the line and the preamplifier
-outputs saved, showed the cause. The 16 group's plate rose through a 2.5 µm PMOS with a time constant of about 0.45 ns and was still at
-1.33 V 1 ns after the controls changed. The line reached its final +5.4 mV only 0.2 ns before the strobe,
+outputs saved, showed the cause. The 16 group's plate rose through a 2.5 µm PMOS with a time constant of
+about 0.45 ns and was still at 1.33 V 1 ns after the controls changed. The line reached its final +5.4 mV only 0.2 ns before the strobe,
 and the preamplifier output, on its way back from -550 mV, was still -26 mV when the latch fired. The PMOS
 is now 5 µm, scaled with the group as the 64 and 32 groups' are, and both counts are exact.
 

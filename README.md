@@ -18,39 +18,80 @@ measured, and the line's total capacitance sets the step size but not the code.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone, that is `signoff run
-signoff/dulmac.toml`, on the schematics with estimated wire loads. Nothing is drawn or extracted yet, and the
-Python model is not built, so no figure comes from the model. Corners are those of the limits file: tt
-(1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ff_hot (1.98 V, 85 °C), sf_cold and fs_hot.
+Every figure below comes from the last run of `.ci/run` on a clean clone, that is `signoff run
+signoff/dulmac.toml`, on the schematics with estimated wire loads, unless the row names another run. Nothing
+is drawn or extracted yet, and the Python model is not built, so no figure comes from the model. Corners are
+those of the limits file: tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ff_hot (1.98 V, 85 °C), sf_cold and
+fs_hot.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
 | exact_codes, wrong codes on the pattern set at 160 MHz | 0 | 0 in all 35 runs | all five | schematic |
-| random_codes, wrong codes over ten random conversions | 0 | 0 | tt | schematic |
-| energy per conversion, analog blocks and row drivers | ≤ 25 pJ | 20.8 pJ | tt | schematic |
+| hard_codes, wrong codes over the hard counts at 160 MHz | 0 | 0 | ss_cold, sf_cold | schematic |
+| hard_codes_margin, the hard counts at 176 MHz | 0 | 0 | ss_cold | schematic |
+| mismatch_codes, patterns 4 and 5 with 3 mismatch samples each | 0 | 0 in all 6 runs | ss_cold | schematic |
+| random_codes, wrong codes over four random conversions | 0 | 0 | tt | schematic |
+| energy per conversion, analog blocks and row drivers | ≤ 25 pJ | 21.7 pJ | tt | schematic |
 | line_step, smallest line step per count | ≥ 7 mV | 7.53 mV | ss_cold | schematic |
-| droop over 94 ns, patterns 5 and 6 | ≤ 0.25 count | 0.038 count | ff_hot | schematic |
-| comparator_offset, residual sigma of 30 samples | ≤ 1 mV | 0.49 to 0.67 mV | all five | schematic |
-| storage_loop_phase_margin | ≥ 60° | 93.6° to 94.6° | all five | schematic |
-| stored_offset, sigma of 30 samples (reported) | none | 0.97 to 0.99 mV | all five | schematic |
-| fast_codes, pattern set at 320 MHz (stretch) | 0 | 1 wrong code (pattern 3), others 0 | tt | schematic |
+| droop over 94 ns, patterns 5 and 6 | ≤ 0.25 count | 0.017 count | ff_hot | schematic |
+| comparator_offset, residual sigma of 30 samples | ≤ 1 mV | 0.74, 0.60, 0.93, 0.58 and 0.85 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
+| storage_loop_phase_margin | ≥ 60° | 93.6° to 94.5° | all five | schematic |
+| dac_weight_error, largest group error, 20 samples | ≤ 0.25 count | 0.090 count | ss_cold | schematic |
+| dac_weight_sigma, sigma of the 64 group's error, 20 samples | 0.025 to 0.1 count | 0.043 count | ss_cold | schematic |
+| stored_offset, sigma of 30 samples (reported) | none | 1.09 to 1.10 mV | all five | schematic |
+| comparator_noise, input noise estimate from `.noise` (reported) | none | 254 µV at tt, 199 µV at ss_cold | tt, ss_cold | schematic |
+| fast_codes, pattern set at 320 MHz (stretch) | 0 | 0 in all 7 runs | tt | schematic |
 | model_yield, model_agreement | ≥ 99 %, ≤ 0.25 count | not built | | |
 | sequencer_bench, sequencer_reset, flow rows | 0, ≥ 0 ns | not built | | |
 
-The design review's own rows are judged in the same run.
+The planted fault `fault_dac_group` (one unit left out of the 16 group) was caught: `dac_weight_error` read
+0.97 to 1.03 count in all 20 samples. The design review's own rows are judged in the same run.
 
 | row | limit | result | corners |
 |---|---|---|---|
-| zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -10.1 to -4.9 mV | all five, patterns 1, 2 and 6 |
-| zero_weight_shift, line shift from 63 driven zero-weight rows (R1) | ≤ 0.05 count | 0.0006 count | all five |
-| store_pulses over 160 cycles (R2) | exactly 10 | 10 | tt |
-| strobe_delay, CLK fall to strobe (R2) | ≤ 0.76 ns | 0.22 ns | ss_cold |
+| zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -9.3 to -4.8 mV | all five, patterns 1, 2 and 6 |
+| zero_weight_shift, line shift from 63 driven zero-weight rows (R1) | ≤ 0.05 count | 0.0006 count at most | all five |
+| store_pulses over the four conversions of the random run (R2) | exactly 4 | 4 | tt |
+| strobe_delay, CLK fall to strobe (R2) | ≤ 0.76 ns | 0.58 ns | ss_cold |
 | write_during_conversion, 32 rows written between bit 5 and bit 4 (R3) | 0 wrong codes | 0 | tt |
-| storage_common_mode, error after 4 cycles from a 100 mV common offset, 10 samples (R4) | ≤ 0.4 mV | 0.097 mV | tt, 160 and 320 MHz |
-| decision_time, strobe to CMP for half a count (R7) | ≤ 1.2 ns | 0.58 ns | ss_cold |
+| storage_common_mode, error after 4 cycles from a 100 mV common offset, 10 samples (R4) | ≤ 0.4 mV | 0.073 mV | tt, 160 and 320 MHz |
+| decision_time, strobe to CMP for half a count (R7) | ≤ 1.2 ns | 0.59 ns | ss_cold |
 
-The rows and parts not built yet stand in `signoff/pending`. The random bench runs ten conversions, 160
-cycles, so that the same run also counts the STORE pulses of R2.
+The rows and parts not built yet stand in `signoff/pending`. The hard counts are the counts whose trials
+swing from at least 7.5 counts to half a count of the other sign (32, 16, 47, 8, 23, 40 and 55), chosen by
+`benches/make_stimulus.py` from the trial residues of all 65 counts. The crossings of the specification's
+ranges that the locked corners leave out are in `doc/crossed_corners.rst`, and the longer sweeps (every
+count, and ten mismatch samples of the pattern set) in `doc/sweeps.rst`.
+
+### Trial path at ss_cold
+
+Each trial must settle on the line and reach the latch within one clock period. At ss_cold the period is
+6.25 ns (5.68 ns at 176 MHz), shared as below.
+
+| step | time after the CLK rise | source |
+|---|---|---|
+| controls change (`sequencer_output_ns`) | 1.30 ns | 1.85 times the kit's clock-to-Q of 0.70 ns |
+| line within 0.1 count of its final value | 2.41 ns at the latest | hard counts at 176 MHz, schematic |
+| preamplifier outputs released from the equaliser | 3.125 ns (2.84 ns at 176 MHz), the CLK fall | design |
+| latch strobe | CLK fall + 0.58 ns | `decision` bench, schematic |
+| CMP | strobe + 0.59 ns | `decision` bench, schematic |
+| CMP needed at the register | next CLK rise - 0.15 ns (`cmp_setup_ns`) | design |
+| margin to the register's setup | 1.8 ns (1.5 ns at 176 MHz) | |
+
+The preamplifier output at the strobe, for half a count, was at least 23.2 mV over all trials of the hard
+counts at ss_cold and 176 MHz, whatever the trial before (`signoff sim` of `hard_counts` at ss_cold and
+176 MHz with the line and preamplifier outputs saved). That run had the earlier strobe delay gate, whose
+strobe came 0.1 ns sooner at ss_cold.
+
+### Half-count margin terms measured so far
+
+| term | figure | run |
+|---|---|---|
+| capacitor mismatch, sigma of the 64 group against eight cells | 0.043 count (0.050 expected from 0.209 % a unit) | `dac_weights`, 20 samples at ss_cold |
+| residual offset after storage | sigma 0.60 mV at ss_cold, 0.58 to 0.93 mV over the corners | `offset`, 30 samples a corner |
+| comparator input noise, preamplifier and kT/C, an estimate from `.noise` | 254 µV at tt, 199 µV at ss_cold, latch not included | `noise` |
+| droop over a conversion | 0.017 count at ff_hot, 0.041 count at ss_cold | `droop`; ss_cold from a `signoff sim` run with the earlier strobe gate |
+| coupling of 63 driven zero-weight rows | 0.0006 count at most | `zero_rows` |
 
 ## Use
 
@@ -63,12 +104,36 @@ that every failing item stands in `signoff/pending`.
 |---|---|
 | `make patterns` | builds the sequencer and converts the pattern set on the whole column at tt, printing the codes |
 | `make test` | runs the pytest tests and `signoff run` on every configuration in `signoff/` |
+| `make every-count` | converts every count from 0 to 64 back to back at ss_cold and sf_cold, in five runs of thirteen counts a corner |
+| `make mismatch-sweep` | converts the pattern set at ss_cold with ten fixed-seed mismatch samples |
+| `make crossed` | runs each block's shortest bench at the crossings of the specification's ranges |
 
-`.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`.
+`.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The three sweeps are
+not part of CI.
 
-One pattern run took 4.3 to 4.7 minutes at ss_cold while eight runs shared the machine (256 to 284 s in the
-CI run above), and the random run of 1.06 µs took 14 minutes. The whole of `.ci/run` took 32 minutes on 8
-cores.
+The last `.ci/run` on a clean clone took 36.6 minutes on 8 cores and 270 CPU-minutes, user and system time
+from `/usr/bin/time`. CI aims at 30 minutes and 200 CPU-minutes, so its time is not met yet and stands in
+`signoff/pending`. The table gives each bench's runs in that CI run, timed from each run's deck to its last
+output with one run to a core.
+
+| bench | runs | minutes a run | minutes in all |
+|---|---|---|---|
+| `patterns` (35 at 160 MHz, 7 at 320 MHz, 6 with mismatch) | 48 | 3.7 | 177 |
+| `hard_counts` | 3 | 10.0 | 30 |
+| `offset` | 150 | 0.15 | 23 |
+| `zero_rows` | 5 | 2.2 | 11 |
+| `dac_weights` | 20 | 0.31 | 6.2 |
+| the planted fault, `dac_weights` again in a copy of the project | 20 | | 59 s of wall time on 8 cores |
+| `random` | 1 | 5.5 | 5.5 |
+| `droop` | 1 | 3.7 | 3.7 |
+| `write_hold` | 1 | 3.6 | 3.6 |
+| `step` | 1 | 2.4 | 2.4 |
+| `storage` | 20 | 0.10 | 2.1 |
+| `noise`, `storage_loop`, `decision` | 8 | under 0.2 | 0.6 |
+
+The whole-column pattern runs hold two thirds of the time. Each is 51.5 clock periods long: the sixteen
+cycles of storage after reset, the count of 27, the write of the pattern's weights and the pattern's own
+conversion. The longest single run, a hard-count run, took 10 minutes against its 30-minute time-out.
 
 ## Design
 
@@ -86,6 +151,12 @@ keeps it low. During storage the line switches close the preamplifier in unity f
 so the line's reset level is the preamplifier's output common mode and its offset is held on the two
 capacitors. REF's capacitor equals the line's total, about 220 units.
 
+In each decision cycle the preamplifier outputs are shorted by a PMOS while CLK is high, so that every trial
+starts from equal outputs whatever the last residue was, and the DAC settles meanwhile. The latch strobe
+follows the CLK fall through a kit delay gate and a NOR2, 0.58 ns at ss_cold and 0.40 ns at ff_hot, which
+gives the released preamplifier about 0.5 ns and 0.35 ns to build up the new residue. The plate inverters are scaled with their groups:
+PMOS of 20, 10, 5 and 2.5 µm for the 64, 32, 16 and 8 groups.
+
 | phase | event |
 |---|---|
 | 0 to 3 | STORE high, the storage loop settles; EN low, DAC all high, half unit low |
@@ -99,6 +170,10 @@ A write is granted, never taken. While the sequencer is in phase 0, a WE sampled
 raises WIN, and it stays there while WE is high. Word lines and both bit-line drivers are gated by WIN, so a
 WE raised during a conversion changes nothing until the next phase 0. Once WE is sampled low, WIN falls and
 four full storage cycles run before the next conversion. Users keep WE high until they sample WIN high.
+
+The storage after reset lasts sixteen cycles, because the line may start far from its stored level. A write
+is granted at any time within it, and never shortens it: while WE or WIN is high the count stops at twelve,
+so four full storage cycles still follow the grant.
 
 | port | direction | function |
 |---|---|---|
@@ -116,7 +191,10 @@ buffers `sequencer_output_ns` after CLK, 1.85 times the register's clock-to-Q at
 (`logic_clock_to_q_ns`), which is the clock-to-output limit that the routed sequencer will have to meet with
 its clock tree and output buffers. CMP reaches the logic `cmp_setup_ns` (0.15 ns) later than CLK would, so a
 decision later than the register's setup time is missed in simulation as it would be in silicon. The latch
-strobe is a kit NOR2 of CLK and the registered enable, so it never crosses a bridge.
+strobe and the equaliser are kit gates inside the comparator, driven by CLK and the registered enable, so
+they never cross a bridge. The d_cosim delay carries all of the clock-to-output but 80 ps, and the column
+decks' maximum time step is 50 ps under it, because an output that Icarus makes inside a step would
+otherwise reverse the shim's time.
 
 The design review of the plan and its fixes are in `doc/design_review.rst`, and each design failure met in
 simulation is in `doc/design_failures.rst`.
@@ -128,6 +206,7 @@ simulation is in `doc/design_failures.rst`.
 | `cells/` | one SPICE subcircuit a file: `bitcell`, `array`, `row_driver`, `write_driver`, `line_switch`, `dac`, `comparator`, `column` |
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks, their stimulus generator and the measurement scripts that the decks' post steps run |
-| `signoff/` | `dulmac.toml`, the locked limits file and the pending list |
-| `tests/` | pytest tests of the measurement and stimulus code |
-| `doc/` | the design review table and the design failure notes |
+| `signoff/` | `dulmac.toml`, the locked limits files and the pending list |
+| `benches/sweeps.toml`, `benches/crossed.toml` | configurations of the sweeps outside CI, which include `signoff/dulmac.toml` |
+| `tests/` | pytest tests of the measurement and stimulus code, and `faults/`, the planted faults |
+| `doc/` | the design review table, the design failure notes, the crossed corners and the sweeps |
