@@ -111,29 +111,30 @@ that every failing item stands in `signoff/pending`.
 `.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The three sweeps are
 not part of CI.
 
-The last `.ci/run` on a clean clone took 36.6 minutes on 8 cores and 270 CPU-minutes, user and system time
-from `/usr/bin/time`. CI aims at 30 minutes and 200 CPU-minutes, so its time is not met yet and stands in
-`signoff/pending`. The table gives each bench's runs in that CI run, timed from each run's deck to its last
-output with one run to a core.
+The last `.ci/run` on a clean clone took 40.9 minutes on 8 cores and 289 CPU-minutes, user and system time
+from `/usr/bin/time`. The run before it, of the same design, took 36.6 minutes and 270 CPU-minutes and gave
+the same figures. CI aims at 30 minutes and 200 CPU-minutes, so its time is not met yet and stands in
+`signoff/pending`. The table gives each bench's runs in the last CI run, timed from each run's deck to its
+last output with one run to a core.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| `patterns` (35 at 160 MHz, 7 at 320 MHz, 6 with mismatch) | 48 | 3.7 | 177 |
-| `hard_counts` | 3 | 10.0 | 30 |
-| `offset` | 150 | 0.15 | 23 |
-| `zero_rows` | 5 | 2.2 | 11 |
-| `dac_weights` | 20 | 0.31 | 6.2 |
-| the planted fault, `dac_weights` again in a copy of the project | 20 | | 59 s of wall time on 8 cores |
-| `random` | 1 | 5.5 | 5.5 |
-| `droop` | 1 | 3.7 | 3.7 |
-| `write_hold` | 1 | 3.6 | 3.6 |
-| `step` | 1 | 2.4 | 2.4 |
-| `storage` | 20 | 0.10 | 2.1 |
-| `noise`, `storage_loop`, `decision` | 8 | under 0.2 | 0.6 |
+| `patterns` (35 at 160 MHz, 7 at 320 MHz, 6 with mismatch) | 48 | 4.3 | 204 |
+| `hard_counts` | 3 | 11.1 | 33 |
+| `offset` | 150 | 0.21 | 31 |
+| `zero_rows` | 5 | 2.5 | 12.5 |
+| `random` | 1 | 6.6 | 6.6 |
+| `dac_weights` | 20 | 0.33 | 6.5 |
+| the planted fault, `dac_weights` again in a copy of the project | 20 | | 56 s of wall time on 8 cores |
+| `droop` | 1 | 4.5 | 4.5 |
+| `write_hold` | 1 | 3.8 | 3.8 |
+| `step` | 1 | 2.7 | 2.7 |
+| `storage` | 20 | 0.12 | 2.4 |
+| `noise`, `storage_loop`, `decision` | 8 | under 0.2 | 0.7 |
 
 The whole-column pattern runs hold two thirds of the time. Each is 51.5 clock periods long: the sixteen
 cycles of storage after reset, the count of 27, the write of the pattern's weights and the pattern's own
-conversion. The longest single run, a hard-count run, took 10 minutes against its 30-minute time-out.
+conversion. The longest single run, a hard-count run, took 11.1 minutes against its 30-minute time-out.
 
 ## Design
 
