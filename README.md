@@ -113,8 +113,8 @@ not part of CI.
 
 The last `.ci/run` on a clean clone took 40.9 minutes on 8 cores and 289 CPU-minutes, user and system time
 from `/usr/bin/time`. The run before it, of the same design, took 36.6 minutes and 270 CPU-minutes and gave
-the same figures. CI aims at 30 minutes and 200 CPU-minutes, so its time is not met yet and stands in
-`signoff/pending`. The table gives each bench's runs in the last CI run, timed from each run's deck to its
+the same figures. CI aims at 30 minutes and 200 CPU-minutes, and a machine of 2 cores would need about 145
+minutes against the 120-minute cut-off, so its time is not met yet and stands in `signoff/pending`. The table gives each bench's runs in the last CI run, timed from each run's deck to its
 last output with one run to a core.
 
 | bench | runs | minutes a run | minutes in all |
