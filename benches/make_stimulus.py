@@ -26,8 +26,8 @@ PATTERNS = [
 
 
 def first_weights():
-    """27 rows spread over the column: 27 is odd, so row*27 mod 64 visits every residue once."""
-    return [int(row * 27 % ROWS < 27) for row in range(ROWS)]
+    """27 rows spread over the column, as a count of 27 drives them."""
+    return spread_rows(27)
 
 
 def steps(levels):
