@@ -16,7 +16,8 @@ vwe we_source 0 pwl(0 0 2n 0 2.1n {vdd} 8n {vdd} 8.1n 0)
 rwe we_source we 300
 vwsel wsel_source 0 {vdd}
 rwsel wsel_source wsel 300
-xwrite d we win bl blb supply 0 write_driver
+xwrite_enable we win 0 0 supply supply write sky130_fd_sc_hd__and2_4
+xwrite d write bl blb supply 0 write_driver
 
 * three storages, each followed by steps on the floating line
 vstore store_source 0 pwl(0 {vdd} {t(-1)} {vdd} {t(-1)+edge} 0 {t(2)} 0 {t(2)+edge} {vdd} {t(5)} {vdd}
@@ -80,21 +81,21 @@ vx x_source 0 pwl(0 0 {t(25)} 0 {t(25)+edge} {vdd} {t(26)} {vdd} {t(26)+edge} 0)
 rx x_source x 300
 ven en_source 0 {vdd}
 ren en_source en 300
-xrow0 x en wsel we win in0 inb0 wl0 supply 0 row_driver
+xrow0 x en wsel write in0 inb0 wl0 supply 0 row_driver
 xcell0 line in0 inb0 wl0 bl blb supply 0 bitcell
-xrow1 x en wsel we win in1 inb1 wl1 supply 0 row_driver
+xrow1 x en wsel write in1 inb1 wl1 supply 0 row_driver
 xcell1 line in1 inb1 wl1 bl blb supply 0 bitcell
-xrow2 x en wsel we win in2 inb2 wl2 supply 0 row_driver
+xrow2 x en wsel write in2 inb2 wl2 supply 0 row_driver
 xcell2 line in2 inb2 wl2 bl blb supply 0 bitcell
-xrow3 x en wsel we win in3 inb3 wl3 supply 0 row_driver
+xrow3 x en wsel write in3 inb3 wl3 supply 0 row_driver
 xcell3 line in3 inb3 wl3 bl blb supply 0 bitcell
-xrow4 x en wsel we win in4 inb4 wl4 supply 0 row_driver
+xrow4 x en wsel write in4 inb4 wl4 supply 0 row_driver
 xcell4 line in4 inb4 wl4 bl blb supply 0 bitcell
-xrow5 x en wsel we win in5 inb5 wl5 supply 0 row_driver
+xrow5 x en wsel write in5 inb5 wl5 supply 0 row_driver
 xcell5 line in5 inb5 wl5 bl blb supply 0 bitcell
-xrow6 x en wsel we win in6 inb6 wl6 supply 0 row_driver
+xrow6 x en wsel write in6 inb6 wl6 supply 0 row_driver
 xcell6 line in6 inb6 wl6 bl blb supply 0 bitcell
-xrow7 x en wsel we win in7 inb7 wl7 supply 0 row_driver
+xrow7 x en wsel write in7 inb7 wl7 supply 0 row_driver
 xcell7 line in7 inb7 wl7 bl blb supply 0 bitcell
 
 * unit capacitors of the other 56 rows, whose idle gates hold their plates at VSS

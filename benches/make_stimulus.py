@@ -57,7 +57,7 @@ def pattern_rows():
         driven = "+".join(f"(pattern=={index})" for index, (_, drives) in enumerate(PATTERNS) if drives(row)) or "0"
         lines.append(f".param weight{row}={{{weight}}} driven{row}={{{driven}}}")
     for row in range(ROWS):
-        lines.append(source(f"wsel{row}", f"wsel{row}", [(0, 1), (4.25, first[row]), (FIRST_PHASE_ZERO + 6, 1), (FIRST_PHASE_ZERO + 19.25, f"weight{row}")]))
+        lines.append(source(f"wsel{row}", f"wsel{row}", [(0, 1), (4.25, first[row]), (FIRST_PHASE_ZERO + 6, 1), (FIRST_PHASE_ZERO + 17.75, f"weight{row}")]))
         lines.append(source(f"x{row}", f"x{row}", [(0, 1), (FIRST_PHASE_ZERO + 15.5, f"driven{row}")]))
     return "\n".join(lines) + "\n"
 

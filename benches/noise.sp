@@ -60,7 +60,8 @@ vwe we_source 0 0
 rwe we_source we 300
 vwin win_source 0 0
 rwin win_source win 300
-xwrite d we win bl blb supply 0 write_driver
+xwrite_enable we win 0 0 supply supply write sky130_fd_sc_hd__and2_4
+xwrite d write bl blb supply 0 write_driver
 vin_idle in_idle_source 0 0
 rin_idle in_idle_source in_idle 300
 vinb_idle inb_idle_source 0 {vdd}

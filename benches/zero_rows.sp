@@ -14,7 +14,8 @@ vwe we_source 0 pwl(0 0 2n 0 2.1n {vdd} 8n {vdd} 8.1n 0 10n 0 10.1n {vdd} 16n {v
 rwe we_source we 300
 vwsel wsel_source 0 {vdd}
 rwsel wsel_source wsel 300
-xwrite d we win bl blb supply 0 write_driver
+xwrite_enable we win 0 0 supply supply write sky130_fd_sc_hd__and2_4
+xwrite d write bl blb supply 0 write_driver
 
 * storage, the window closes with it
 vstore store_source 0 pwl(0 {vdd} 42n {vdd} 42.1n 0)
@@ -47,70 +48,70 @@ vxhigh xhigh_source 0 pwl(0 0 40n 0 40.1n {vdd})
 rxhigh xhigh_source xhigh 300
 ven en_source 0 pwl(0 0 50n 0 50.1n {vdd})
 ren en_source en 300
-xrow0 xlow en wsel we win in0 inb0 wl0 supply 0 row_driver
-xrow1 xhigh en wsel we win in1 inb1 wl1 supply 0 row_driver
-xrow2 xhigh en wsel we win in2 inb2 wl2 supply 0 row_driver
-xrow3 xhigh en wsel we win in3 inb3 wl3 supply 0 row_driver
-xrow4 xhigh en wsel we win in4 inb4 wl4 supply 0 row_driver
-xrow5 xhigh en wsel we win in5 inb5 wl5 supply 0 row_driver
-xrow6 xhigh en wsel we win in6 inb6 wl6 supply 0 row_driver
-xrow7 xhigh en wsel we win in7 inb7 wl7 supply 0 row_driver
-xrow8 xhigh en wsel we win in8 inb8 wl8 supply 0 row_driver
-xrow9 xhigh en wsel we win in9 inb9 wl9 supply 0 row_driver
-xrow10 xhigh en wsel we win in10 inb10 wl10 supply 0 row_driver
-xrow11 xhigh en wsel we win in11 inb11 wl11 supply 0 row_driver
-xrow12 xhigh en wsel we win in12 inb12 wl12 supply 0 row_driver
-xrow13 xhigh en wsel we win in13 inb13 wl13 supply 0 row_driver
-xrow14 xhigh en wsel we win in14 inb14 wl14 supply 0 row_driver
-xrow15 xhigh en wsel we win in15 inb15 wl15 supply 0 row_driver
-xrow16 xhigh en wsel we win in16 inb16 wl16 supply 0 row_driver
-xrow17 xhigh en wsel we win in17 inb17 wl17 supply 0 row_driver
-xrow18 xhigh en wsel we win in18 inb18 wl18 supply 0 row_driver
-xrow19 xhigh en wsel we win in19 inb19 wl19 supply 0 row_driver
-xrow20 xhigh en wsel we win in20 inb20 wl20 supply 0 row_driver
-xrow21 xhigh en wsel we win in21 inb21 wl21 supply 0 row_driver
-xrow22 xhigh en wsel we win in22 inb22 wl22 supply 0 row_driver
-xrow23 xhigh en wsel we win in23 inb23 wl23 supply 0 row_driver
-xrow24 xhigh en wsel we win in24 inb24 wl24 supply 0 row_driver
-xrow25 xhigh en wsel we win in25 inb25 wl25 supply 0 row_driver
-xrow26 xhigh en wsel we win in26 inb26 wl26 supply 0 row_driver
-xrow27 xhigh en wsel we win in27 inb27 wl27 supply 0 row_driver
-xrow28 xhigh en wsel we win in28 inb28 wl28 supply 0 row_driver
-xrow29 xhigh en wsel we win in29 inb29 wl29 supply 0 row_driver
-xrow30 xhigh en wsel we win in30 inb30 wl30 supply 0 row_driver
-xrow31 xhigh en wsel we win in31 inb31 wl31 supply 0 row_driver
-xrow32 xhigh en wsel we win in32 inb32 wl32 supply 0 row_driver
-xrow33 xhigh en wsel we win in33 inb33 wl33 supply 0 row_driver
-xrow34 xhigh en wsel we win in34 inb34 wl34 supply 0 row_driver
-xrow35 xhigh en wsel we win in35 inb35 wl35 supply 0 row_driver
-xrow36 xhigh en wsel we win in36 inb36 wl36 supply 0 row_driver
-xrow37 xhigh en wsel we win in37 inb37 wl37 supply 0 row_driver
-xrow38 xhigh en wsel we win in38 inb38 wl38 supply 0 row_driver
-xrow39 xhigh en wsel we win in39 inb39 wl39 supply 0 row_driver
-xrow40 xhigh en wsel we win in40 inb40 wl40 supply 0 row_driver
-xrow41 xhigh en wsel we win in41 inb41 wl41 supply 0 row_driver
-xrow42 xhigh en wsel we win in42 inb42 wl42 supply 0 row_driver
-xrow43 xhigh en wsel we win in43 inb43 wl43 supply 0 row_driver
-xrow44 xhigh en wsel we win in44 inb44 wl44 supply 0 row_driver
-xrow45 xhigh en wsel we win in45 inb45 wl45 supply 0 row_driver
-xrow46 xhigh en wsel we win in46 inb46 wl46 supply 0 row_driver
-xrow47 xhigh en wsel we win in47 inb47 wl47 supply 0 row_driver
-xrow48 xhigh en wsel we win in48 inb48 wl48 supply 0 row_driver
-xrow49 xhigh en wsel we win in49 inb49 wl49 supply 0 row_driver
-xrow50 xhigh en wsel we win in50 inb50 wl50 supply 0 row_driver
-xrow51 xhigh en wsel we win in51 inb51 wl51 supply 0 row_driver
-xrow52 xhigh en wsel we win in52 inb52 wl52 supply 0 row_driver
-xrow53 xhigh en wsel we win in53 inb53 wl53 supply 0 row_driver
-xrow54 xhigh en wsel we win in54 inb54 wl54 supply 0 row_driver
-xrow55 xhigh en wsel we win in55 inb55 wl55 supply 0 row_driver
-xrow56 xhigh en wsel we win in56 inb56 wl56 supply 0 row_driver
-xrow57 xhigh en wsel we win in57 inb57 wl57 supply 0 row_driver
-xrow58 xhigh en wsel we win in58 inb58 wl58 supply 0 row_driver
-xrow59 xhigh en wsel we win in59 inb59 wl59 supply 0 row_driver
-xrow60 xhigh en wsel we win in60 inb60 wl60 supply 0 row_driver
-xrow61 xhigh en wsel we win in61 inb61 wl61 supply 0 row_driver
-xrow62 xhigh en wsel we win in62 inb62 wl62 supply 0 row_driver
-xrow63 xhigh en wsel we win in63 inb63 wl63 supply 0 row_driver
+xrow0 xlow en wsel write in0 inb0 wl0 supply 0 row_driver
+xrow1 xhigh en wsel write in1 inb1 wl1 supply 0 row_driver
+xrow2 xhigh en wsel write in2 inb2 wl2 supply 0 row_driver
+xrow3 xhigh en wsel write in3 inb3 wl3 supply 0 row_driver
+xrow4 xhigh en wsel write in4 inb4 wl4 supply 0 row_driver
+xrow5 xhigh en wsel write in5 inb5 wl5 supply 0 row_driver
+xrow6 xhigh en wsel write in6 inb6 wl6 supply 0 row_driver
+xrow7 xhigh en wsel write in7 inb7 wl7 supply 0 row_driver
+xrow8 xhigh en wsel write in8 inb8 wl8 supply 0 row_driver
+xrow9 xhigh en wsel write in9 inb9 wl9 supply 0 row_driver
+xrow10 xhigh en wsel write in10 inb10 wl10 supply 0 row_driver
+xrow11 xhigh en wsel write in11 inb11 wl11 supply 0 row_driver
+xrow12 xhigh en wsel write in12 inb12 wl12 supply 0 row_driver
+xrow13 xhigh en wsel write in13 inb13 wl13 supply 0 row_driver
+xrow14 xhigh en wsel write in14 inb14 wl14 supply 0 row_driver
+xrow15 xhigh en wsel write in15 inb15 wl15 supply 0 row_driver
+xrow16 xhigh en wsel write in16 inb16 wl16 supply 0 row_driver
+xrow17 xhigh en wsel write in17 inb17 wl17 supply 0 row_driver
+xrow18 xhigh en wsel write in18 inb18 wl18 supply 0 row_driver
+xrow19 xhigh en wsel write in19 inb19 wl19 supply 0 row_driver
+xrow20 xhigh en wsel write in20 inb20 wl20 supply 0 row_driver
+xrow21 xhigh en wsel write in21 inb21 wl21 supply 0 row_driver
+xrow22 xhigh en wsel write in22 inb22 wl22 supply 0 row_driver
+xrow23 xhigh en wsel write in23 inb23 wl23 supply 0 row_driver
+xrow24 xhigh en wsel write in24 inb24 wl24 supply 0 row_driver
+xrow25 xhigh en wsel write in25 inb25 wl25 supply 0 row_driver
+xrow26 xhigh en wsel write in26 inb26 wl26 supply 0 row_driver
+xrow27 xhigh en wsel write in27 inb27 wl27 supply 0 row_driver
+xrow28 xhigh en wsel write in28 inb28 wl28 supply 0 row_driver
+xrow29 xhigh en wsel write in29 inb29 wl29 supply 0 row_driver
+xrow30 xhigh en wsel write in30 inb30 wl30 supply 0 row_driver
+xrow31 xhigh en wsel write in31 inb31 wl31 supply 0 row_driver
+xrow32 xhigh en wsel write in32 inb32 wl32 supply 0 row_driver
+xrow33 xhigh en wsel write in33 inb33 wl33 supply 0 row_driver
+xrow34 xhigh en wsel write in34 inb34 wl34 supply 0 row_driver
+xrow35 xhigh en wsel write in35 inb35 wl35 supply 0 row_driver
+xrow36 xhigh en wsel write in36 inb36 wl36 supply 0 row_driver
+xrow37 xhigh en wsel write in37 inb37 wl37 supply 0 row_driver
+xrow38 xhigh en wsel write in38 inb38 wl38 supply 0 row_driver
+xrow39 xhigh en wsel write in39 inb39 wl39 supply 0 row_driver
+xrow40 xhigh en wsel write in40 inb40 wl40 supply 0 row_driver
+xrow41 xhigh en wsel write in41 inb41 wl41 supply 0 row_driver
+xrow42 xhigh en wsel write in42 inb42 wl42 supply 0 row_driver
+xrow43 xhigh en wsel write in43 inb43 wl43 supply 0 row_driver
+xrow44 xhigh en wsel write in44 inb44 wl44 supply 0 row_driver
+xrow45 xhigh en wsel write in45 inb45 wl45 supply 0 row_driver
+xrow46 xhigh en wsel write in46 inb46 wl46 supply 0 row_driver
+xrow47 xhigh en wsel write in47 inb47 wl47 supply 0 row_driver
+xrow48 xhigh en wsel write in48 inb48 wl48 supply 0 row_driver
+xrow49 xhigh en wsel write in49 inb49 wl49 supply 0 row_driver
+xrow50 xhigh en wsel write in50 inb50 wl50 supply 0 row_driver
+xrow51 xhigh en wsel write in51 inb51 wl51 supply 0 row_driver
+xrow52 xhigh en wsel write in52 inb52 wl52 supply 0 row_driver
+xrow53 xhigh en wsel write in53 inb53 wl53 supply 0 row_driver
+xrow54 xhigh en wsel write in54 inb54 wl54 supply 0 row_driver
+xrow55 xhigh en wsel write in55 inb55 wl55 supply 0 row_driver
+xrow56 xhigh en wsel write in56 inb56 wl56 supply 0 row_driver
+xrow57 xhigh en wsel write in57 inb57 wl57 supply 0 row_driver
+xrow58 xhigh en wsel write in58 inb58 wl58 supply 0 row_driver
+xrow59 xhigh en wsel write in59 inb59 wl59 supply 0 row_driver
+xrow60 xhigh en wsel write in60 inb60 wl60 supply 0 row_driver
+xrow61 xhigh en wsel write in61 inb61 wl61 supply 0 row_driver
+xrow62 xhigh en wsel write in62 inb62 wl62 supply 0 row_driver
+xrow63 xhigh en wsel write in63 inb63 wl63 supply 0 row_driver
 
 xarray line bl blb supply 0
 + in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15

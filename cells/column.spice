@@ -13,10 +13,10 @@
 * kit cells on VDDD, so that the energy of the analog supply VDD leaves them out
 xstore STORE_L VSS VSS VDDD VDDD store sky130_fd_sc_hd__buf_2
 xstoreb store VSS VSS VDDD VDDD storeb sky130_fd_sc_hd__inv_2
-* EN and WIN fan out to 64 row drivers along the column
+* EN and the write enable fan out to 64 row drivers along the column
 xenable EN_L VSS VSS VDDD VDDD en sky130_fd_sc_hd__buf_4
-xwindow WIN_L VSS VSS VDDD VDDD win sky130_fd_sc_hd__buf_4
-xwrite WE VSS VSS VDDD VDDD we sky130_fd_sc_hd__buf_4
+* a write needs WE and the sequencer's window, gated once for the rows and the bit line drivers
+xwrite_enable WE WIN_L VSS VSS VDDD VDDD write sky130_fd_sc_hd__and2_4
 * the write driver's data gates are about 75 fF
 xdata D VSS VSS VDDD VDDD data sky130_fd_sc_hd__buf_4
 xhalf HALF_L VSS VSS VDDD VDDD halfb sky130_fd_sc_hd__inv_1
@@ -34,73 +34,73 @@ xstrobe_enable STROBE_EN_L VSS VSS VDDD VDDD strobe_en sky130_fd_sc_hd__buf_1
 xdecision cmp VSS VSS VDDD VDDD CMP_L sky130_fd_sc_hd__buf_2
 
 * row drivers
-xrow0 X0 en WSEL0 we win in0 inb0 wl0 VDD VSS row_driver
-xrow1 X1 en WSEL1 we win in1 inb1 wl1 VDD VSS row_driver
-xrow2 X2 en WSEL2 we win in2 inb2 wl2 VDD VSS row_driver
-xrow3 X3 en WSEL3 we win in3 inb3 wl3 VDD VSS row_driver
-xrow4 X4 en WSEL4 we win in4 inb4 wl4 VDD VSS row_driver
-xrow5 X5 en WSEL5 we win in5 inb5 wl5 VDD VSS row_driver
-xrow6 X6 en WSEL6 we win in6 inb6 wl6 VDD VSS row_driver
-xrow7 X7 en WSEL7 we win in7 inb7 wl7 VDD VSS row_driver
-xrow8 X8 en WSEL8 we win in8 inb8 wl8 VDD VSS row_driver
-xrow9 X9 en WSEL9 we win in9 inb9 wl9 VDD VSS row_driver
-xrow10 X10 en WSEL10 we win in10 inb10 wl10 VDD VSS row_driver
-xrow11 X11 en WSEL11 we win in11 inb11 wl11 VDD VSS row_driver
-xrow12 X12 en WSEL12 we win in12 inb12 wl12 VDD VSS row_driver
-xrow13 X13 en WSEL13 we win in13 inb13 wl13 VDD VSS row_driver
-xrow14 X14 en WSEL14 we win in14 inb14 wl14 VDD VSS row_driver
-xrow15 X15 en WSEL15 we win in15 inb15 wl15 VDD VSS row_driver
-xrow16 X16 en WSEL16 we win in16 inb16 wl16 VDD VSS row_driver
-xrow17 X17 en WSEL17 we win in17 inb17 wl17 VDD VSS row_driver
-xrow18 X18 en WSEL18 we win in18 inb18 wl18 VDD VSS row_driver
-xrow19 X19 en WSEL19 we win in19 inb19 wl19 VDD VSS row_driver
-xrow20 X20 en WSEL20 we win in20 inb20 wl20 VDD VSS row_driver
-xrow21 X21 en WSEL21 we win in21 inb21 wl21 VDD VSS row_driver
-xrow22 X22 en WSEL22 we win in22 inb22 wl22 VDD VSS row_driver
-xrow23 X23 en WSEL23 we win in23 inb23 wl23 VDD VSS row_driver
-xrow24 X24 en WSEL24 we win in24 inb24 wl24 VDD VSS row_driver
-xrow25 X25 en WSEL25 we win in25 inb25 wl25 VDD VSS row_driver
-xrow26 X26 en WSEL26 we win in26 inb26 wl26 VDD VSS row_driver
-xrow27 X27 en WSEL27 we win in27 inb27 wl27 VDD VSS row_driver
-xrow28 X28 en WSEL28 we win in28 inb28 wl28 VDD VSS row_driver
-xrow29 X29 en WSEL29 we win in29 inb29 wl29 VDD VSS row_driver
-xrow30 X30 en WSEL30 we win in30 inb30 wl30 VDD VSS row_driver
-xrow31 X31 en WSEL31 we win in31 inb31 wl31 VDD VSS row_driver
-xrow32 X32 en WSEL32 we win in32 inb32 wl32 VDD VSS row_driver
-xrow33 X33 en WSEL33 we win in33 inb33 wl33 VDD VSS row_driver
-xrow34 X34 en WSEL34 we win in34 inb34 wl34 VDD VSS row_driver
-xrow35 X35 en WSEL35 we win in35 inb35 wl35 VDD VSS row_driver
-xrow36 X36 en WSEL36 we win in36 inb36 wl36 VDD VSS row_driver
-xrow37 X37 en WSEL37 we win in37 inb37 wl37 VDD VSS row_driver
-xrow38 X38 en WSEL38 we win in38 inb38 wl38 VDD VSS row_driver
-xrow39 X39 en WSEL39 we win in39 inb39 wl39 VDD VSS row_driver
-xrow40 X40 en WSEL40 we win in40 inb40 wl40 VDD VSS row_driver
-xrow41 X41 en WSEL41 we win in41 inb41 wl41 VDD VSS row_driver
-xrow42 X42 en WSEL42 we win in42 inb42 wl42 VDD VSS row_driver
-xrow43 X43 en WSEL43 we win in43 inb43 wl43 VDD VSS row_driver
-xrow44 X44 en WSEL44 we win in44 inb44 wl44 VDD VSS row_driver
-xrow45 X45 en WSEL45 we win in45 inb45 wl45 VDD VSS row_driver
-xrow46 X46 en WSEL46 we win in46 inb46 wl46 VDD VSS row_driver
-xrow47 X47 en WSEL47 we win in47 inb47 wl47 VDD VSS row_driver
-xrow48 X48 en WSEL48 we win in48 inb48 wl48 VDD VSS row_driver
-xrow49 X49 en WSEL49 we win in49 inb49 wl49 VDD VSS row_driver
-xrow50 X50 en WSEL50 we win in50 inb50 wl50 VDD VSS row_driver
-xrow51 X51 en WSEL51 we win in51 inb51 wl51 VDD VSS row_driver
-xrow52 X52 en WSEL52 we win in52 inb52 wl52 VDD VSS row_driver
-xrow53 X53 en WSEL53 we win in53 inb53 wl53 VDD VSS row_driver
-xrow54 X54 en WSEL54 we win in54 inb54 wl54 VDD VSS row_driver
-xrow55 X55 en WSEL55 we win in55 inb55 wl55 VDD VSS row_driver
-xrow56 X56 en WSEL56 we win in56 inb56 wl56 VDD VSS row_driver
-xrow57 X57 en WSEL57 we win in57 inb57 wl57 VDD VSS row_driver
-xrow58 X58 en WSEL58 we win in58 inb58 wl58 VDD VSS row_driver
-xrow59 X59 en WSEL59 we win in59 inb59 wl59 VDD VSS row_driver
-xrow60 X60 en WSEL60 we win in60 inb60 wl60 VDD VSS row_driver
-xrow61 X61 en WSEL61 we win in61 inb61 wl61 VDD VSS row_driver
-xrow62 X62 en WSEL62 we win in62 inb62 wl62 VDD VSS row_driver
-xrow63 X63 en WSEL63 we win in63 inb63 wl63 VDD VSS row_driver
+xrow0 X0 en WSEL0 write in0 inb0 wl0 VDD VSS row_driver
+xrow1 X1 en WSEL1 write in1 inb1 wl1 VDD VSS row_driver
+xrow2 X2 en WSEL2 write in2 inb2 wl2 VDD VSS row_driver
+xrow3 X3 en WSEL3 write in3 inb3 wl3 VDD VSS row_driver
+xrow4 X4 en WSEL4 write in4 inb4 wl4 VDD VSS row_driver
+xrow5 X5 en WSEL5 write in5 inb5 wl5 VDD VSS row_driver
+xrow6 X6 en WSEL6 write in6 inb6 wl6 VDD VSS row_driver
+xrow7 X7 en WSEL7 write in7 inb7 wl7 VDD VSS row_driver
+xrow8 X8 en WSEL8 write in8 inb8 wl8 VDD VSS row_driver
+xrow9 X9 en WSEL9 write in9 inb9 wl9 VDD VSS row_driver
+xrow10 X10 en WSEL10 write in10 inb10 wl10 VDD VSS row_driver
+xrow11 X11 en WSEL11 write in11 inb11 wl11 VDD VSS row_driver
+xrow12 X12 en WSEL12 write in12 inb12 wl12 VDD VSS row_driver
+xrow13 X13 en WSEL13 write in13 inb13 wl13 VDD VSS row_driver
+xrow14 X14 en WSEL14 write in14 inb14 wl14 VDD VSS row_driver
+xrow15 X15 en WSEL15 write in15 inb15 wl15 VDD VSS row_driver
+xrow16 X16 en WSEL16 write in16 inb16 wl16 VDD VSS row_driver
+xrow17 X17 en WSEL17 write in17 inb17 wl17 VDD VSS row_driver
+xrow18 X18 en WSEL18 write in18 inb18 wl18 VDD VSS row_driver
+xrow19 X19 en WSEL19 write in19 inb19 wl19 VDD VSS row_driver
+xrow20 X20 en WSEL20 write in20 inb20 wl20 VDD VSS row_driver
+xrow21 X21 en WSEL21 write in21 inb21 wl21 VDD VSS row_driver
+xrow22 X22 en WSEL22 write in22 inb22 wl22 VDD VSS row_driver
+xrow23 X23 en WSEL23 write in23 inb23 wl23 VDD VSS row_driver
+xrow24 X24 en WSEL24 write in24 inb24 wl24 VDD VSS row_driver
+xrow25 X25 en WSEL25 write in25 inb25 wl25 VDD VSS row_driver
+xrow26 X26 en WSEL26 write in26 inb26 wl26 VDD VSS row_driver
+xrow27 X27 en WSEL27 write in27 inb27 wl27 VDD VSS row_driver
+xrow28 X28 en WSEL28 write in28 inb28 wl28 VDD VSS row_driver
+xrow29 X29 en WSEL29 write in29 inb29 wl29 VDD VSS row_driver
+xrow30 X30 en WSEL30 write in30 inb30 wl30 VDD VSS row_driver
+xrow31 X31 en WSEL31 write in31 inb31 wl31 VDD VSS row_driver
+xrow32 X32 en WSEL32 write in32 inb32 wl32 VDD VSS row_driver
+xrow33 X33 en WSEL33 write in33 inb33 wl33 VDD VSS row_driver
+xrow34 X34 en WSEL34 write in34 inb34 wl34 VDD VSS row_driver
+xrow35 X35 en WSEL35 write in35 inb35 wl35 VDD VSS row_driver
+xrow36 X36 en WSEL36 write in36 inb36 wl36 VDD VSS row_driver
+xrow37 X37 en WSEL37 write in37 inb37 wl37 VDD VSS row_driver
+xrow38 X38 en WSEL38 write in38 inb38 wl38 VDD VSS row_driver
+xrow39 X39 en WSEL39 write in39 inb39 wl39 VDD VSS row_driver
+xrow40 X40 en WSEL40 write in40 inb40 wl40 VDD VSS row_driver
+xrow41 X41 en WSEL41 write in41 inb41 wl41 VDD VSS row_driver
+xrow42 X42 en WSEL42 write in42 inb42 wl42 VDD VSS row_driver
+xrow43 X43 en WSEL43 write in43 inb43 wl43 VDD VSS row_driver
+xrow44 X44 en WSEL44 write in44 inb44 wl44 VDD VSS row_driver
+xrow45 X45 en WSEL45 write in45 inb45 wl45 VDD VSS row_driver
+xrow46 X46 en WSEL46 write in46 inb46 wl46 VDD VSS row_driver
+xrow47 X47 en WSEL47 write in47 inb47 wl47 VDD VSS row_driver
+xrow48 X48 en WSEL48 write in48 inb48 wl48 VDD VSS row_driver
+xrow49 X49 en WSEL49 write in49 inb49 wl49 VDD VSS row_driver
+xrow50 X50 en WSEL50 write in50 inb50 wl50 VDD VSS row_driver
+xrow51 X51 en WSEL51 write in51 inb51 wl51 VDD VSS row_driver
+xrow52 X52 en WSEL52 write in52 inb52 wl52 VDD VSS row_driver
+xrow53 X53 en WSEL53 write in53 inb53 wl53 VDD VSS row_driver
+xrow54 X54 en WSEL54 write in54 inb54 wl54 VDD VSS row_driver
+xrow55 X55 en WSEL55 write in55 inb55 wl55 VDD VSS row_driver
+xrow56 X56 en WSEL56 write in56 inb56 wl56 VDD VSS row_driver
+xrow57 X57 en WSEL57 write in57 inb57 wl57 VDD VSS row_driver
+xrow58 X58 en WSEL58 write in58 inb58 wl58 VDD VSS row_driver
+xrow59 X59 en WSEL59 write in59 inb59 wl59 VDD VSS row_driver
+xrow60 X60 en WSEL60 write in60 inb60 wl60 VDD VSS row_driver
+xrow61 X61 en WSEL61 write in61 inb61 wl61 VDD VSS row_driver
+xrow62 X62 en WSEL62 write in62 inb62 wl62 VDD VSS row_driver
+xrow63 X63 en WSEL63 write in63 inb63 wl63 VDD VSS row_driver
 
 * array and converter
-xwrite_driver data we win bl blb VDDD VSS write_driver
+xwrite_driver data write bl blb VDDD VSS write_driver
 xarray line bl blb VDD VSS
 + in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15
 + in16 in17 in18 in19 in20 in21 in22 in23 in24 in25 in26 in27 in28 in29 in30 in31

@@ -7,7 +7,11 @@
 * gate is a dlygate4sd3, whose delay hardly moves over the corners (0.28 ns at ss_cold and at ff_hot), so
 * that the build-up is not cut short at the fast corners, where it divides the latch offset.
 xenable ENABLE VSS VSS VDD VDD enableb sky130_fd_sc_hd__inv_1
-xclock_late CLOCK VSS VSS VDD VDD clock_late sky130_fd_sc_hd__dlygate4sd3_1
+* The delay gate sees CLOCK only while ENABLE is high and is held high otherwise, so that it does not
+* switch in the storage and write cycles. Gated ahead of the delay gate, ENABLE rising while CLOCK is high
+* cannot pass a short strobe.
+xclock_gate CLOCK ENABLE VSS VSS VDD VDD clock_gated sky130_fd_sc_hd__nand2b_1
+xclock_late clock_gated VSS VSS VDD VDD clock_late sky130_fd_sc_hd__dlygate4sd3_1
 xstrobe clock_late enableb VSS VSS VDD VDD STROBE sky130_fd_sc_hd__nor2_2
 xequalise CLOCK ENABLE VSS VSS VDD VDD equaliseb sky130_fd_sc_hd__nand2_1
 

@@ -84,7 +84,8 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - WE raised during a conversion drives a bit line low while the line floats, and 4.6 fF of coupling is
        half a count.
      - serious
-     - Both bit-line drivers are NAND3 gates of WE, WIN and D, so they stay high outside the window.
+     - Both bit-line drivers are NAND2 gates of D and the write enable, WE and WIN gated once for the
+       column, so they stay high outside the window.
      - ``patterns`` raises WE and toggles D during the first conversion of every run.
    * - S3
      - A write begun as WIN falls is cut short or lost without any sign, and a write one cycle earlier has

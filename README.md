@@ -132,7 +132,7 @@ last output with one run to a core.
 | `storage` | 20 | 0.12 | 2.4 |
 | `noise`, `storage_loop`, `decision` | 8 | under 0.2 | 0.7 |
 
-The whole-column pattern runs hold two thirds of the time. Each is 51.5 clock periods long: the sixteen
+The whole-column pattern runs hold two thirds of the time. Each is 48.5 clock periods long: the sixteen
 cycles of storage after reset, the count of 27, the write of the pattern's weights and the pattern's own
 conversion. The longest single run, a hard-count run, took 11.1 minutes against its 30-minute time-out.
 
@@ -154,8 +154,10 @@ capacitors. REF's capacitor equals the line's total, about 220 units.
 
 In each decision cycle the preamplifier outputs are shorted by a PMOS while CLK is high, so that every trial
 starts from equal outputs whatever the last residue was, and the DAC settles meanwhile. The latch strobe
-follows the CLK fall through a kit delay gate and a NOR2, 0.58 ns at ss_cold and 0.40 ns at ff_hot, which
-gives the released preamplifier about 0.5 ns and 0.35 ns to build up the new residue. The plate inverters are scaled with their groups:
+follows the CLK fall through a NAND2B, a kit delay gate and a NOR2, 0.73 ns at ss_cold and 0.47 ns at
+ff_hot, which gives the released preamplifier about 0.65 ns and 0.42 ns to build up the new residue. The
+NAND2B holds the delay gate's input high while decisions are disabled, so that it does not switch in the
+storage and write cycles. The plate inverters are scaled with their groups:
 PMOS of 20, 10, 5 and 2.5 µm for the 64, 32, 16 and 8 groups.
 
 | phase | event |
