@@ -1,4 +1,4 @@
-comparator offset after storage, found with a coarse and then a fine input staircase
+comparator offset after storage, found by a successive-approximation input search
 .option num_threads=1
 
 .param period=6.25n
@@ -7,19 +7,18 @@ comparator offset after storage, found with a coarse and then a fine input stair
 .param stair_start={store_end + 0.5n}
 * one line step is about 90 uV, near 55 times smaller than the source step
 .param stair_step=5.5m
-* source steps: the strobe after the clearing one sees stair_first, each later one stair_spacing more
-* The fine pass sets both by alterparam, and a run keeps its mismatch across alterparam and reset.
-.param stair_first=-49
-.param stair_spacing=10
-.param stair_count=12
+* search steps: the first strobe clears the latch, the next one sees level 0, and each decision moves the
+* level by 64, 32, 16, 8, 4, 2 and then 1 source step, down after a high decision and up after a low one
+* At sf_cold the line at a strobe moves with the decision before it by up to about 60 uV, so the search,
+* which meets the threshold from both sides, may end one step below where a rising staircase flips.
+.param search_updates=7
+.param first_update=64
 .csparam vdd_level={vdd}
-.csparam stair_count={stair_count}
-.csparam coarse_first={stair_first}
-.csparam coarse_spacing={stair_spacing}
+.csparam decisions={search_updates + 1}
 .csparam period={period}
 .csparam store_end={store_end}
 .csparam first_strobe={first_strobe}
-.csparam stop_time={stair_start + (stair_count + 1) * period}
+.csparam stop_time={stair_start + (search_updates + 2) * period}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -62,14 +61,23 @@ xref6 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xref7 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xref8 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* staircase coupled onto the line
-* the first step goes far below to clear the latch, then each step ramps in 100 ps from the level before
-bstair stairsource 0 v = {vdd/2} + {stair_step} * (time < {stair_start} ? 0 :
-+ floor((time - {stair_start}) / {period}) < 1 ? -200 * min((time - {stair_start}) / 100p, 1) :
-+ floor((time - {stair_start}) / {period}) < 2 ? -200 + ({stair_first} + 200)
-+ * min((time - {stair_start} - {period}) / 100p, 1) :
-+ {stair_first} + {stair_spacing} * (floor((time - {stair_start}) / {period}) - 2
-+ + min((time - {stair_start} - {period} * floor((time - {stair_start}) / {period})) / 100p, 1)))
+* search level in source steps
+* A 1 pF store integrates a current that flows only in a 100 ps window after each CLK rise from the third
+* on, so each window moves the level by exactly one search step. The sign follows CMP, which the latch holds
+* from the decision in the cycle before. The 1 Tohm leak gives the store a DC path and loses under 1e-6 of a step over the run.
+vwindow window 0 pulse(0 1 {stair_start + 2 * period} 50p 50p 50p {period})
+cstore level 0 1p
+rstore_leak level 0 1T
+bsearch 0 level i = 1p / 100p * v(window)
++ * {first_update} * 4 * pwr(2, -floor((time - {stair_start}) / {period} + 0.5))
++ * (floor((time - {stair_start}) / {period} + 0.5) <= {search_updates + 1})
++ * (-tanh(50 * (v(cmp) - {vdd/2})))
+
+* level coupled onto the line
+* the first strobe sees 200 steps below to clear the latch, each change ramps in 100 ps
+vclear clear 0 pwl(0 0 {stair_start} 0 {stair_start + 100p} -200 {stair_start + period} -200
++ {stair_start + period + 100p} 0)
+bstair stairsource 0 v = {vdd/2} + {stair_step} * (v(level) + v(clear))
 rstair stairsource stair 500
 xcoupleline line stair sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
@@ -81,50 +89,53 @@ xcoupleref ref hold sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .control
 save line ref cmp
 let threshold = vdd_level / 2
-set pass = coarse
-set fine = 0
+tran 20p $&stop_time
+let difference = v(line) - v(ref)
+let decision = v(cmp)
+linearize difference decision
+let step = time[1] - time[0]
+let stored_index = floor((store_end - 0.1n) / step + 0.5)
+let stored = difference[stored_index]
 
-* coarse pass ten steps a strobe, then a fine pass one step a strobe from the last low coarse level
-while 1
-  tran 20p $&stop_time
-  let difference = v(line) - v(ref)
-  let decision = v(cmp)
-  linearize difference decision
-  let step = time[1] - time[0]
-  let stored_index = floor((store_end - 0.1n) / step + 0.5)
-  let stored = difference[stored_index]
-
-  * the first strobe clears the latch and the second is still below range
-  * each decision is read just before its strobe falls, so a glitch on cmp is not taken for a flip
-  let flip = -1
-  let strobe_index = 0
-  while strobe_index lt stair_count + 1
-    let read_index = floor((first_strobe + strobe_index * period + period / 2 - 0.2n) / step + 0.5)
-    if decision[read_index] gt threshold
-      let flip = strobe_index
-      break
+* lowest level read high and highest read low
+* each decision is read just before its strobe falls, so a glitch on cmp is not taken for a decision, and
+* each level just before its strobe rises
+let lowest_high = 1
+let highest_low = -1
+let strobe_index = 1
+while strobe_index le decisions
+  let read_index = floor((first_strobe + strobe_index * period + period / 2 - 0.2n) / step + 0.5)
+  let level_index = floor((first_strobe + strobe_index * period - 0.05n) / step + 0.5)
+  let level = difference[level_index]
+  if decision[read_index] gt threshold
+    if level lt lowest_high
+      let lowest_high = level
     end
-    let strobe_index = strobe_index + 1
-  end
-  if flip lt 2
-    echo "no flip inside the $pass staircase, first high decision at strobe $&flip"
-    break
-  end
-
-  if $fine eq 0
-    let fine_first = coarse_first + (flip - 2) * coarse_spacing
-    alterparam stair_first = $&fine_first
-    alterparam stair_spacing = 1
-    reset
-    set pass = fine
-    set fine = 1
   else
-    let flip_index = floor((first_strobe + flip * period - 0.05n) / step + 0.5)
-    let residual_mv = 1000 * (difference[flip_index] - stored)
-    let stored_mv = 1000 * stored
-    echo "residual_mv = $&residual_mv"
-    echo "stored_mv = $&stored_mv"
-    break
+    if level gt highest_low
+      let highest_low = level
+    end
+  end
+  let strobe_index = strobe_index + 1
+end
+
+* the search must end with a high level just above a low one
+if lowest_high eq 1
+  echo "error: no high decision in the search"
+else
+  if highest_low eq -1
+    echo "error: no low decision in the search"
+  else
+    if lowest_high le highest_low
+      echo "error: a high decision below a low one"
+    else
+      let residual_mv = 1000 * (lowest_high - stored)
+      let stored_mv = 1000 * stored
+      let bracket_uv = 1e6 * (lowest_high - highest_low)
+      echo "residual_mv = $&residual_mv"
+      echo "stored_mv = $&stored_mv"
+      echo "bracket_uv = $&bracket_uv"
+    end
   end
 end
 .endc

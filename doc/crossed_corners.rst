@@ -81,8 +81,9 @@ ff_passives_high      0.216    0.329    94.25   0.000    8e-11      (9.220) 0.00
 
 The offset residual is quantised by the staircase of the ``offset`` bench, one step of about 0.085 mV, and
 reads either zero or one step. These runs used the bench's earlier single staircase of 101 steps. The bench
-now searches with a coarse and then a fine staircase at the same resolution, and was not run again at the
-crossings. The ``step``, ``zero_rows`` and ``droop`` figures come from those benches before they took the KLU
+now finds it by a successive-approximation search at the same resolution, and was not run again at the
+crossings. All of these runs came before the comparator's delay gate was clocked only while decisions are
+enabled, which moved the strobe 0.09 to 0.15 ns later, and before the rows shared one write enable. The ``step``, ``zero_rows`` and ``droop`` figures come from those benches before they took the KLU
 solver, and were not run again at the crossings. The half-count input of ``decision`` was 3.41 to 4.59 mV.
 
 Notes

@@ -113,8 +113,10 @@ design and the run that covers it. A run marked as not built is listed in ``sign
    * - R12
      - CI outgrew 30 minutes and 200 CPU-minutes before the array was even extracted.
      - serious
-     - The column decks use KLU with bypass and a maximum step set by the clock-to-output, the offset is
-       found by a coarse and a fine search, and the random run converts four counts.
+     - The column decks use KLU with bypass and a maximum step set by the clock-to-output. The comparator's
+       delay gate is clocked only while decisions are enabled, the rows share one write enable, the pattern
+       runs write in four cycles, the offset is found by one successive-approximation search, and the random
+       run converts four counts.
      - The CI time and each bench's CPU time, measured and given in the README.
    * - R13
      - Capacitance-only extraction drops the bit-line resistance behind the 64-row write at fs_hot.
