@@ -18,7 +18,8 @@ comparator offset after storage, found by a successive-approximation input searc
 .csparam period={period}
 .csparam store_end={store_end}
 .csparam first_strobe={first_strobe}
-.csparam stop_time={stair_start + (search_updates + 2) * period}
+.csparam stair_start={stair_start}
+.csparam stop_time={stair_start + (search_updates + 2) * period + 0.2n}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -98,13 +99,13 @@ let stored_index = floor((store_end - 0.1n) / step + 0.5)
 let stored = difference[stored_index]
 
 * lowest level read high and highest read low
-* each decision is read just before its strobe falls, so a glitch on cmp is not taken for a decision, and
-* each level just before its strobe rises
+* Each decision is read in the middle of the window that uses it, since a level near the threshold can keep
+* the latch undecided for most of the cycle. Each level is read just before its strobe rises.
 let lowest_high = 1
 let highest_low = -1
 let strobe_index = 1
 while strobe_index le decisions
-  let read_index = floor((first_strobe + strobe_index * period + period / 2 - 0.2n) / step + 0.5)
+  let read_index = floor((stair_start + (strobe_index + 1) * period + 75p) / step + 0.5)
   let level_index = floor((first_strobe + strobe_index * period - 0.05n) / step + 0.5)
   let level = difference[level_index]
   if decision[read_index] gt threshold

@@ -18,11 +18,11 @@ xwrite_enable we win 0 0 supply supply write sky130_fd_sc_hd__and2_4
 xwrite d write bl blb supply 0 write_driver
 
 * storage, the window closes with it
-vstore store_source 0 pwl(0 {vdd} 42n {vdd} 42.1n 0)
+vstore store_source 0 pwl(0 {vdd} 32n {vdd} 32.1n 0)
 rstore store_source store 300
-vstoreb storeb_source 0 pwl(0 0 42n 0 42.1n {vdd})
+vstoreb storeb_source 0 pwl(0 0 32n 0 32.1n {vdd})
 rstoreb storeb_source storeb 300
-vwin win_source 0 pwl(0 {vdd} 42n {vdd} 42.1n 0)
+vwin win_source 0 pwl(0 {vdd} 32n {vdd} 32.1n 0)
 rwin win_source win 300
 
 * line loads, comparator with the strobe held low
@@ -33,7 +33,7 @@ rstrobe strobe_source strobe 300
 ccmp cmp 0 5f
 
 * dac, the 64 group falls first so that the drive meets a line far below its reset level
-vdb6 db6_source 0 pwl(0 0 45n 0 45.1n {vdd})
+vdb6 db6_source 0 pwl(0 0 35n 0 35.1n {vdd})
 rdb6 db6_source db6 300
 vdb_rest db_rest_source 0 0
 rdb_rest db_rest_source db_rest 300
@@ -44,9 +44,9 @@ xdac line ref db6 db_rest db_rest db_rest db_rest db_rest db_rest halfb supply 0
 * rows, 63 driven with weight 0, row 0 left idle
 vxlow xlow_source 0 0
 rxlow xlow_source xlow 300
-vxhigh xhigh_source 0 pwl(0 0 40n 0 40.1n {vdd})
+vxhigh xhigh_source 0 pwl(0 0 30n 0 30.1n {vdd})
 rxhigh xhigh_source xhigh 300
-ven en_source 0 pwl(0 0 50n 0 50.1n {vdd})
+ven en_source 0 pwl(0 0 40n 0 40.1n {vdd})
 ren en_source en 300
 xrow0 xlow en wsel write in0 inb0 wl0 supply 0 row_driver
 xrow1 xhigh en wsel write in1 inb1 wl1 supply 0 row_driver
@@ -129,13 +129,13 @@ xarray line bl blb supply 0
 
 .save v(line) v(xarray.xcell1.bot) v(xarray.xcell32.bot) v(xarray.xcell63.bot)
 .control
-tran 20p 58n
-meas tran line_reset find v(line) at=44.5n
-meas tran line_low find v(line) at=49.5n
-meas tran line_driven find v(line) at=57.5n
-meas tran bottom1 min v(xarray.xcell1.bot) from=50n to=58n
-meas tran bottom32 min v(xarray.xcell32.bot) from=50n to=58n
-meas tran bottom63 min v(xarray.xcell63.bot) from=50n to=58n
+tran 20p 48n
+meas tran line_reset find v(line) at=34.5n
+meas tran line_low find v(line) at=39.5n
+meas tran line_driven find v(line) at=47.5n
+meas tran bottom1 min v(xarray.xcell1.bot) from=40n to=48n
+meas tran bottom32 min v(xarray.xcell32.bot) from=40n to=48n
+meas tran bottom63 min v(xarray.xcell63.bot) from=40n to=48n
 let count = (line_reset - line_low) / 64
 let shift = abs(line_driven - line_low) / count
 let lowest = 1000 * min(bottom1, min(bottom32, bottom63))
