@@ -29,32 +29,32 @@ fs_hot.
 | exact_codes, wrong codes on the pattern set at 160 MHz | 0 | 0 in all 35 runs | all five | schematic |
 | hard_codes, wrong codes over the hard counts at 160 MHz | 0 | 0 | ss_cold, sf_cold | schematic |
 | hard_codes_margin, the hard counts at 176 MHz | 0 | 0 | ss_cold | schematic |
-| mismatch_codes, patterns 4 and 5 with 3 mismatch samples each | 0 | 0 in all 6 runs | ss_cold | schematic |
+| mismatch_codes, patterns 4 and 5 with 2 mismatch samples each | 0 | 0 in all 4 runs | ss_cold | schematic |
 | random_codes, wrong codes over four random conversions | 0 | 0 | tt | schematic |
-| energy per conversion, analog blocks and row drivers | ≤ 25 pJ | 21.7 pJ | tt | schematic |
+| energy per conversion, analog blocks and row drivers | ≤ 25 pJ | 21.5 pJ | tt | schematic |
 | line_step, smallest line step per count | ≥ 7 mV | 7.53 mV | ss_cold | schematic |
 | droop over 94 ns, patterns 5 and 6 | ≤ 0.25 count | 0.017 count | ff_hot | schematic |
-| comparator_offset, residual sigma of 30 samples | ≤ 1 mV | 0.74, 0.60, 0.93, 0.58 and 0.85 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
+| comparator_offset, residual sigma of 30 samples | ≤ 1 mV | 0.68, 0.54, 0.82, 0.56 and 0.75 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
 | storage_loop_phase_margin | ≥ 60° | 93.6° to 94.5° | all five | schematic |
-| dac_weight_error, largest group error, 20 samples | ≤ 0.25 count | 0.090 count | ss_cold | schematic |
-| dac_weight_sigma, sigma of the 64 group's error, 20 samples | 0.025 to 0.1 count | 0.043 count | ss_cold | schematic |
-| stored_offset, sigma of 30 samples (reported) | none | 1.09 to 1.10 mV | all five | schematic |
+| dac_weight_error, largest group error, 20 samples | ≤ 0.25 count | 0.130 count | ss_cold | schematic |
+| dac_weight_sigma, sigma of the 64 group's error, 20 samples | 0.025 to 0.1 count | 0.058 count | ss_cold | schematic |
+| stored_offset, sigma of 30 samples (reported) | none | 1.12 to 1.14 mV | all five | schematic |
 | comparator_noise, input noise estimate from `.noise` (reported) | none | 254 µV at tt, 199 µV at ss_cold | tt, ss_cold | schematic |
 | fast_codes, pattern set at 320 MHz (stretch) | 0 | 0 in all 7 runs | tt | schematic |
 | model_yield, model_agreement | ≥ 99 %, ≤ 0.25 count | not built | | |
 | sequencer_bench, sequencer_reset, flow rows | 0, ≥ 0 ns | not built | | |
 
 The planted fault `fault_dac_group` (one unit left out of the 16 group) was caught: `dac_weight_error` read
-0.97 to 1.03 count in all 20 samples. The design review's own rows are judged in the same run.
+0.97 to 1.04 count in all 20 samples. The design review's own rows are judged in the same run.
 
 | row | limit | result | corners |
 |---|---|---|---|
-| zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -9.3 to -4.8 mV | all five, patterns 1, 2 and 6 |
+| zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -10.0 to -4.8 mV | all five, patterns 1, 2 and 6 |
 | zero_weight_shift, line shift from 63 driven zero-weight rows (R1) | ≤ 0.05 count | 0.0006 count at most | all five |
 | store_pulses over the four conversions of the random run (R2) | exactly 4 | 4 | tt |
-| strobe_delay, CLK fall to strobe (R2) | ≤ 0.76 ns | 0.58 ns | ss_cold |
+| strobe_delay, CLK fall to strobe (R2) | ≤ 0.76 ns | 0.73 ns | ss_cold |
 | write_during_conversion, 32 rows written between bit 5 and bit 4 (R3) | 0 wrong codes | 0 | tt |
-| storage_common_mode, error after 4 cycles from a 100 mV common offset, 10 samples (R4) | ≤ 0.4 mV | 0.073 mV | tt, 160 and 320 MHz |
+| storage_common_mode, error after 4 cycles from a 100 mV common offset, 10 samples (R4) | ≤ 0.4 mV | 0.057 mV | tt, 160 and 320 MHz |
 | decision_time, strobe to CMP for half a count (R7) | ≤ 1.2 ns | 0.59 ns | ss_cold |
 
 The rows and parts not built yet stand in `signoff/pending`. The hard counts are the counts whose trials
@@ -73,22 +73,22 @@ Each trial must settle on the line and reach the latch within one clock period. 
 | controls change (`sequencer_output_ns`) | 1.30 ns | 1.85 times the kit's clock-to-Q of 0.70 ns |
 | line within 0.1 count of its final value | 2.41 ns at the latest | hard counts at 176 MHz, schematic |
 | preamplifier outputs released from the equaliser | 3.125 ns (2.84 ns at 176 MHz), the CLK fall | design |
-| latch strobe | CLK fall + 0.58 ns | `decision` bench, schematic |
+| latch strobe | CLK fall + 0.73 ns | `decision` bench, schematic |
 | CMP | strobe + 0.59 ns | `decision` bench, schematic |
 | CMP needed at the register | next CLK rise - 0.15 ns (`cmp_setup_ns`) | design |
-| margin to the register's setup | 1.8 ns (1.5 ns at 176 MHz) | |
+| margin to the register's setup | 1.65 ns (1.37 ns at 176 MHz) | |
 
 The preamplifier output at the strobe, for half a count, was at least 23.2 mV over all trials of the hard
 counts at ss_cold and 176 MHz, whatever the trial before (`signoff sim` of `hard_counts` at ss_cold and
-176 MHz with the line and preamplifier outputs saved). That run had the earlier strobe delay gate, whose
-strobe came 0.1 ns sooner at ss_cold.
+176 MHz with the line and preamplifier outputs saved). That run had an earlier strobe path, whose strobe
+came 0.25 ns sooner at ss_cold than now.
 
 ### Half-count margin terms measured so far
 
 | term | figure | run |
 |---|---|---|
-| capacitor mismatch, sigma of the 64 group against eight cells | 0.043 count (0.050 expected from 0.209 % a unit) | `dac_weights`, 20 samples at ss_cold |
-| residual offset after storage | sigma 0.60 mV at ss_cold, 0.58 to 0.93 mV over the corners | `offset`, 30 samples a corner |
+| capacitor mismatch, sigma of the 64 group against eight cells | 0.058 count (0.050 expected from 0.209 % a unit) | `dac_weights`, 20 samples at ss_cold |
+| residual offset after storage | sigma 0.54 mV at ss_cold, 0.54 to 0.82 mV over the corners | `offset`, 30 samples a corner |
 | comparator input noise, preamplifier and kT/C, an estimate from `.noise` | 254 µV at tt, 199 µV at ss_cold, latch not included | `noise` |
 | droop over a conversion | 0.017 count at ff_hot, 0.041 count at ss_cold | `droop`; ss_cold from a `signoff sim` run with the earlier strobe gate |
 | coupling of 63 driven zero-weight rows | 0.0006 count at most | `zero_rows` |
@@ -111,30 +111,46 @@ that every failing item stands in `signoff/pending`.
 `.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The three sweeps are
 not part of CI.
 
-The last `.ci/run` on a clean clone took 40.9 minutes on 8 cores and 289 CPU-minutes, user and system time
-from `/usr/bin/time`. The run before it, of the same design, took 36.6 minutes and 270 CPU-minutes and gave
-the same figures. CI aims at 30 minutes and 200 CPU-minutes, and a machine of 2 cores would need about 145
-minutes against the 120-minute cut-off, so its time is not met yet and stands in `signoff/pending`. The table gives each bench's runs in the last CI run, timed from each run's deck to its
-last output with one run to a core.
+The last `.ci/run` on a clean clone took 27.3 minutes on 8 cores and 200.2 CPU-minutes, user and system
+time from `/usr/bin/time`. The run before it failed in three offset runs, whose search read a late decision
+before it had resolved (mended since), and took 26.8 minutes and 196.3 CPU-minutes. CI aims at 30 minutes and 200 CPU-minutes, so the CPU time is
+still 0.1 % over and stands in `signoff/pending`. On a machine of 2 cores the runs would take about 100
+minutes against the 120-minute cut-off. The table gives each bench's runs in the last CI run, timed from
+each run's deck to its last output with one run to a core.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| `patterns` (35 at 160 MHz, 7 at 320 MHz, 6 with mismatch) | 48 | 4.3 | 204 |
-| `hard_counts` | 3 | 11.1 | 33 |
-| `offset` | 150 | 0.21 | 31 |
-| `zero_rows` | 5 | 2.5 | 12.5 |
-| `random` | 1 | 6.6 | 6.6 |
-| `dac_weights` | 20 | 0.33 | 6.5 |
-| the planted fault, `dac_weights` again in a copy of the project | 20 | | 56 s of wall time on 8 cores |
-| `droop` | 1 | 4.5 | 4.5 |
-| `write_hold` | 1 | 3.8 | 3.8 |
-| `step` | 1 | 2.7 | 2.7 |
-| `storage` | 20 | 0.12 | 2.4 |
-| `noise`, `storage_loop`, `decision` | 8 | under 0.2 | 0.7 |
+| `patterns` (35 at 160 MHz, 7 at 320 MHz, 4 with mismatch) | 46 | 2.8 | 131 |
+| `hard_counts` | 3 | 8.0 | 24 |
+| `offset` | 150 | 0.07 | 10.5 |
+| `zero_rows` | 5 | 1.7 | 8.6 |
+| `dac_weights` | 20 | 0.25 | 5.2 |
+| the planted fault, `dac_weights` again in a copy of the project | 20 | | 51 s of wall time on 8 cores |
+| `random` | 1 | 4.2 | 4.2 |
+| `droop` | 1 | 2.9 | 2.9 |
+| `write_hold` | 1 | 2.8 | 2.7 |
+| `storage` | 20 | 0.12 | 2.5 |
+| `step` | 1 | 2.1 | 2.1 |
+| `noise`, `storage_loop`, `decision` | 8 | under 0.2 | 0.3 |
 
 The whole-column pattern runs hold two thirds of the time. Each is 48.5 clock periods long: the sixteen
 cycles of storage after reset, the count of 27, the write of the pattern's weights and the pattern's own
-conversion. The longest single run, a hard-count run, took 11.1 minutes against its 30-minute time-out.
+conversion. The longest single run, a hard-count run, took 8.0 minutes against its 30-minute time-out.
+
+Cuts made, in the order tried, each measured on a clean clone:
+
+| cut | CPU-minutes after it |
+|---|---|
+| KLU and bypass, a maximum step from the clock-to-output, a coarse and fine offset search, four random conversions | 289 |
+| the comparator's delay gate clocked only while decisions are enabled, one write enable for the rows, a pattern write of four cycles in place of seven | 227 |
+| the offset found by one successive-approximation search, two mismatch samples in place of three, 10 ns less storage in `zero_rows` | 200.2 |
+
+Tried and not kept: `set xtrtol=7`, which keeps ngspice's default step tolerance where XSPICE bridges lower
+it to 1, took 37 % off a pattern run at tt, but at ss_cold the latch resolved a preamplifier output of
++27 mV low, and all seven hard counts and the count of 27 read one off. A smooth clock source in place of
+the pulse, which has breakpoints at every edge, took 14 % of the time points away but added 1.5 % Newton
+iterations, and saved 3 % of the time. `vntol` at 10 µV and `abstol` at 0.1 nA saved nothing. A larger maximum step in `step`,
+`zero_rows`, `droop` and `dac_weights` moved their figures (the 64 group's weight by 0.027 count at 500 ps).
 
 ## Design
 
