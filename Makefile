@@ -1,18 +1,29 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# a Python with KLayout's module, for the layout pictures
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 JOBS ?= $(shell nproc)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL = rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: rtl stimulus patterns pytest signoff test every-count mismatch-sweep crossed
+.PHONY: rtl gds pictures stimulus patterns pytest signoff test every-count mismatch-sweep crossed
 
 rtl: build/rtl/sequencer.vvp
 
 build/rtl/sequencer.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(RTL)
+
+gds: build/gds/array.gds
+
+build/gds/array.gds: layout/array.py
+	$(PYTHON) layout/array.py
+
+# doc/array.png and doc/bitcell.png, committed
+pictures: gds
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 stimulus:
 	$(PYTHON) -m benches.make_stimulus
@@ -24,8 +35,10 @@ patterns: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+# the configurations run side by side, so that the drawn array's short run adds no wall time
+signoff: rtl gds
+	status=0; runs=; for config in $(CONFIGS); do $(SIGNOFF) run $$config & runs="$$runs $$!"; done; \
+	for run in $$runs; do wait $$run || status=1; done; exit $$status
 
 test: pytest signoff
 

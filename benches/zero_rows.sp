@@ -2,7 +2,7 @@ zero-weight rows driven on a floating line
 .option num_threads=1
 * KLU factors the column's matrix about five times faster than the default solver
 .option klu
-.include ../cells/array.spice
+.include ../cells/array_estimate.spice
 
 * supply
 vsupply supply 0 {vdd}

@@ -121,13 +121,16 @@ design and the run that covers it. A run marked as not built is listed in ``sign
    * - R13
      - Capacitance-only extraction drops the bit-line resistance behind the 64-row write at fs_hot.
      - serious
-     - Bit lines drawn for at most 60 Ω end to end.
-     - Not built yet: the drawn array is listed in ``signoff/pending``.
+     - Bit lines drawn for at most 60 Ω end to end: 0.6 µm of metal 2, 47 Ω.
+     - The drawn width in ``layout/array.py``. The 64-row write of ``zero_rows`` at fs_hot with the array
+       extracted is not run yet, since the whole-column benches do not take the extracted array yet.
    * - R14
      - Inner-node probes of the pattern deck break on a flat extracted netlist.
      - minor
-     - The probed bottom plates are labelled in the array's top cell.
-     - Not built yet: the drawn array is listed in ``signoff/pending``.
+     - The probed bottom plates are labelled in the array's top cell, as ``xcell1_bot`` and ``xcell62_bot``,
+       the names of the extracted netlist. The planted layout fault targets ``lvs``.
+     - ``fault_layout`` is caught by ``lvs`` in ``signoff/array.toml``. ``zero_weight_bottom`` with the
+       array extracted is not run yet.
    * - R15
      - RST_N released within a flip-flop's recovery time of a CLK edge leaves registers out of step.
      - minor

@@ -44,3 +44,21 @@ def test_dac_group_patch_leaves_out_one_unit_of_the_16_group(tmp_path):
     assert len(before) - len(after) == 1
     assert len(removed) == 1 and removed[0].startswith("xunit4_")
     assert sum(line.startswith("xunit4_") for line in after) == 15
+
+
+def test_unit_contact_patch_applies_cleanly(tmp_path):
+    folder = copy_of(tmp_path, "layout/array.py")
+    result = apply(folder, FAULTS / "unit_contact.patch", "--dry-run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "fuzz" not in result.stdout.lower()
+
+
+def test_unit_contact_patch_leaves_out_one_contact(tmp_path):
+    folder = copy_of(tmp_path, "layout/array.py")
+    before = (folder / "layout/array.py").read_text()
+    result = apply(folder, FAULTS / "unit_contact.patch")
+    assert result.returncode == 0, result.stdout + result.stderr
+    after = (folder / "layout/array.py").read_text()
+    assert after.count("square(cell, VIA3, centre[0], centre[1], VIA3_SIZE)") == before.count(
+        "square(cell, VIA3, centre[0], centre[1], VIA3_SIZE)")
+    assert "if y0 != 40 * PITCH:" in after and "if y0 != 40 * PITCH:" not in before

@@ -19,8 +19,9 @@ measured, and the line's total capacitance sets the step size but not the code.
 ## Results
 
 Every figure below comes from the last run of `.ci/run` on a clean clone, that is `signoff run
-signoff/dulmac.toml`, on the schematics with estimated wire loads, unless the row names another run. Nothing
-is drawn or extracted yet, and the Python model is not built, so no figure comes from the model. Corners are
+signoff/dulmac.toml`, on the schematics with estimated wire loads, unless the row names another run. The
+array is drawn and judged on its own (section "Drawn array"), but the whole-column benches do not simulate
+its extracted netlist yet. The Python model is not built, so no figure comes from the model. Corners are
 those of the limits file: tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ff_hot (1.98 V, 85 °C), sf_cold and
 fs_hot.
 
@@ -93,6 +94,37 @@ came 0.25 ns sooner at ss_cold than now.
 | droop over a conversion | 0.017 count at ff_hot, 0.041 count at ss_cold | `droop`; ss_cold from a `signoff sim` run with the earlier strobe gate |
 | coupling of 63 driven zero-weight rows | 0.0006 count at most | `zero_rows` |
 
+### Drawn array
+
+`layout/array.py` draws the 64 bit cells and two end dummies with gdstk into `build/gds/array.gds`, and
+`signoff/array.toml` judges the drawing alone: DRC in KLayout's and Magic's decks, LVS against
+`cells/array.spice`, capacitance-only extraction, and the `step` bench with the extracted array among the
+other blocks' schematics. A row runs from the row drivers' side: IN, INB and WL on metal 1, the 6T core, the
+AND gate, and the unit MIM at the right end under the metal 4 LINE. BL, BLB, VDD and VSS run along the column
+in metal 2. `layout/plot.py` draws the pictures below from the built GDS.
+
+| figure | limit | drawn | run |
+|---|---|---|---|
+| row pitch, cell | ≥ 3.5 µm | 3.5 µm, 17.99 µm by 3.5 µm | `layout/array.py` |
+| DRC errors, KLayout and Magic | 0 | 0 | `signoff run signoff/array.toml` |
+| LVS | match | 640 devices and 197 ports match | the same |
+| line_step with the array extracted | ≥ 7 mV | 7.73 mV | the same, ss_cold |
+| line_quiet, LINE to ground and quiet nets | ≤ 200 fF | 15.4 fF | the same, extracted |
+| row_coupling, LINE to one row's IN, INB and WL | ≤ 9 aF | 3.3 aF | the same, extracted |
+| LINE to a unit's own bottom plate outside the MIM (reported) | none | 0.34 fF a unit | the same, extracted |
+| BL and BLB end to end | ≤ 60 Ω | 47 Ω, 0.6 µm of metal 2 | drawn width |
+| the planted fault `fault_layout`, one unit's top-plate contact left out | lvs fails | caught | the same |
+
+The 0.34 fF from LINE to each unit's own plate is the metal 4 over the MIM, which extraction counts beside
+the MIM itself. A drawn cell therefore weighs about 3.7 % more than a schematic DAC unit, which has no such
+load yet. Before the whole-column benches take the extracted array, the DAC units must carry the same load
+(listed in `signoff/pending`). Until then they simulate `cells/array_estimate.spice`, the schematic bit
+cells with the estimated wire loads of the first plan.
+
+![the drawn array, row 0 on the left](doc/array.png)
+
+![one row: the 6T core, the AND gate and the unit MIM](doc/bitcell.png)
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45
@@ -103,7 +135,9 @@ that every failing item stands in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make patterns` | builds the sequencer and converts the pattern set on the whole column at tt, printing the codes |
-| `make test` | runs the pytest tests and `signoff run` on every configuration in `signoff/` |
+| `make gds` | draws the array into `build/gds/array.gds` |
+| `make pictures` | draws `doc/array.png` and `doc/bitcell.png` from the built GDS, with KLayout's Python |
+| `make test` | runs the pytest tests, builds the sequencer and the GDS, and runs `signoff run` on every configuration in `signoff/` side by side |
 | `make every-count` | converts every count from 0 to 64 back to back at ss_cold and sf_cold, in five runs of thirteen counts a corner |
 | `make mismatch-sweep` | converts the pattern set at ss_cold with ten fixed-seed mismatch samples |
 | `make crossed` | runs each block's shortest bench at the crossings of the specification's ranges |
@@ -222,10 +256,11 @@ simulation is in `doc/design_failures.rst`.
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a file: `bitcell`, `array`, `row_driver`, `write_driver`, `line_switch`, `dac`, `comparator`, `column` |
+| `cells/` | one SPICE subcircuit a file: `bitcell`, `array` (the LVS schematic), `array_estimate` (the bit cells with estimated wire loads, for the whole-column benches), `row_driver`, `write_driver`, `line_switch`, `dac`, `comparator`, `column` |
+| `layout/` | `array.py`, the gdstk script of the drawn array, and `plot.py`, its pictures |
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks, their stimulus generator and the measurement scripts that the decks' post steps run |
-| `signoff/` | `dulmac.toml`, the locked limits files and the pending list |
+| `signoff/` | `dulmac.toml`, `array.toml`, the locked limits files and the pending list |
 | `benches/sweeps.toml`, `benches/crossed.toml` | configurations of the sweeps outside CI, which include `signoff/dulmac.toml` |
 | `tests/` | pytest tests of the measurement and stimulus code, and `faults/`, the planted faults |
 | `doc/` | the design review table, the design failure notes, the crossed corners and the sweeps |
