@@ -30,10 +30,9 @@ sf_cold   39 to 51   39 to 51     0
 sf_cold   52 to 64   52 to 64     0
 ========= ========== ============ ===========
 
-These runs were made with the strobe's earlier delay gate, a dlygate4sd1, whose strobe came 0.1 ns sooner
-at ss_cold than the dlygate4sd3 now in the comparator. The design was otherwise as it stands. The later
-strobe leaves the preamplifier more time, and the hard counts, which hold the trials that the residues show
-hardest, run in CI with the present gate.
+These runs were made with the design as it stands: the strobe's delay gate clocked only while decisions
+are enabled, and one write enable for the rows. The mismatch sweep below came before both changes, with the
+earlier dlygate4sd1 strobe gate, whose strobe came 0.25 ns sooner at ss_cold than now.
 
 Mismatch
 --------
