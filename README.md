@@ -145,31 +145,33 @@ that every failing item stands in `signoff/pending`.
 `.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The three sweeps are
 not part of CI.
 
-The last `.ci/run` on a clean clone took 27.3 minutes on 8 cores and 200.2 CPU-minutes, user and system
-time from `/usr/bin/time`. The run before it failed in three offset runs, whose search read a late decision
-before it had resolved (mended since), and took 26.8 minutes and 196.3 CPU-minutes. CI aims at 30 minutes and 200 CPU-minutes, so the CPU time is
-still 0.1 % over and stands in `signoff/pending`. On a machine of 2 cores the runs would take about 100
-minutes against the 120-minute cut-off. The table gives each bench's runs in the last CI run, timed from
-each run's deck to its last output with one run to a core.
+The last `.ci/run` on a clean clone took 29.9 minutes on 8 cores and 222 CPU-minutes, user and system
+time from `/usr/bin/time`, with `signoff/array.toml` run beside `signoff/dulmac.toml`. The run before it,
+without the drawn array, took 27.3 minutes and 200.2 CPU-minutes. The same pattern run took 3.3 minutes in
+the last run and 2.85 minutes in the one before, so the machine's speed moved the total by about a tenth.
+CI aims at 30 minutes and 200 CPU-minutes, so the CPU time is over and stands in `signoff/pending`. On a
+machine of 2 cores the runs would take about 110 minutes against the 120-minute cut-off. The table gives
+each bench's runs in the last CI run, timed from each run's deck to its last output with one run to a core.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| `patterns` (35 at 160 MHz, 7 at 320 MHz, 4 with mismatch) | 46 | 2.8 | 131 |
-| `hard_counts` | 3 | 8.0 | 24 |
-| `offset` | 150 | 0.07 | 10.5 |
-| `zero_rows` | 5 | 1.7 | 8.6 |
-| `dac_weights` | 20 | 0.25 | 5.2 |
-| the planted fault, `dac_weights` again in a copy of the project | 20 | | 51 s of wall time on 8 cores |
-| `random` | 1 | 4.2 | 4.2 |
-| `droop` | 1 | 2.9 | 2.9 |
-| `write_hold` | 1 | 2.8 | 2.7 |
-| `storage` | 20 | 0.12 | 2.5 |
-| `step` | 1 | 2.1 | 2.1 |
+| `patterns` (35 at 160 MHz, 7 at 320 MHz, 4 with mismatch) | 46 | 3.3 | 153 |
+| `hard_counts` | 3 | 7.6 | 23 |
+| `offset` | 150 | 0.09 | 13 |
+| `zero_rows` | 5 | 1.7 | 8.4 |
+| `random` | 1 | 5.0 | 5.0 |
+| `dac_weights` | 20 | 0.23 | 4.5 |
+| the planted fault, `dac_weights` again in a copy of the project | 20 | | 53 s of wall time on 8 cores |
+| `droop` | 1 | 3.6 | 3.6 |
+| `write_hold` | 1 | 2.5 | 2.5 |
+| `step` | 1 | 2.5 | 2.5 |
+| `storage` | 20 | 0.10 | 2.0 |
 | `noise`, `storage_loop`, `decision` | 8 | under 0.2 | 0.3 |
+| `signoff/array.toml`: DRC, LVS, extraction, `step` at ss_cold, `parasitics`, the planted layout fault | | | 4.2 |
 
 The whole-column pattern runs hold two thirds of the time. Each is 48.5 clock periods long: the sixteen
 cycles of storage after reset, the count of 27, the write of the pattern's weights and the pattern's own
-conversion. The longest single run, a hard-count run, took 8.0 minutes against its 30-minute time-out.
+conversion. The longest single run, a hard-count run, took 7.9 minutes against its 30-minute time-out.
 
 Cuts made, in the order tried, each measured on a clean clone:
 
