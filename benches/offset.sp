@@ -65,7 +65,8 @@ xref8 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * search level in source steps
 * A 1 pF store integrates a current that flows only in a 100 ps window after each CLK rise from the third
 * on, so each window moves the level by exactly one search step. The sign follows CMP, which the latch holds
-* from the decision in the cycle before. The 1 Tohm leak gives the store a DC path and loses under 1e-6 of a step over the run.
+* from the decision in the cycle before. The 1 Tohm leak gives the store a DC path and loses under 1e-7 of
+* the level over the run.
 vwindow window 0 pulse(0 1 {stair_start + 2 * period} 50p 50p 50p {period})
 cstore level 0 1p
 rstore_leak level 0 1T

@@ -47,5 +47,6 @@ def main():
     row = db.DBox(whole.left, label_y["in0"] - 0.6 * pitch, whole.right, label_y["in0"] + 0.6 * pitch)
     save(view, row, ROOT / "doc" / "bitcell.png")
 
+
 if __name__ == "__main__":
     main()

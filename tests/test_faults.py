@@ -27,9 +27,11 @@ def test_patch_says_it_is_a_test_bug(patch):
     assert "deliberate test bug" in patch.read_text().split("\n")[0]
 
 
-def test_dac_group_patch_applies_cleanly(tmp_path):
-    folder = copy_of(tmp_path, "cells/dac.spice")
-    result = apply(folder, FAULTS / "dac_group.patch", "--dry-run")
+@pytest.mark.parametrize("patch, target", [("dac_group.patch", "cells/dac.spice"),
+                                           ("unit_contact.patch", "layout/array.py")])
+def test_patch_applies_cleanly(tmp_path, patch, target):
+    folder = copy_of(tmp_path, target)
+    result = apply(folder, FAULTS / patch, "--dry-run")
     assert result.returncode == 0, result.stdout + result.stderr
     assert "fuzz" not in result.stdout.lower()
 
@@ -44,13 +46,6 @@ def test_dac_group_patch_leaves_out_one_unit_of_the_16_group(tmp_path):
     assert len(before) - len(after) == 1
     assert len(removed) == 1 and removed[0].startswith("xunit4_")
     assert sum(line.startswith("xunit4_") for line in after) == 15
-
-
-def test_unit_contact_patch_applies_cleanly(tmp_path):
-    folder = copy_of(tmp_path, "layout/array.py")
-    result = apply(folder, FAULTS / "unit_contact.patch", "--dry-run")
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert "fuzz" not in result.stdout.lower()
 
 
 def test_unit_contact_patch_leaves_out_one_contact(tmp_path):
