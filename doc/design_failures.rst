@@ -141,3 +141,14 @@ sigma over 30 samples reads 0.60 mV at ss_cold, 0.58 mV at sf_cold, 0.74 mV at t
 0.93 mV at ff_hot. Before the equaliser the same bench read 0.49 to 0.67 mV, so the fast corners keep less
 margin than before. Releasing the equaliser on a delayed clock once the DAC has settled, in place of at the
 CLK fall, would give the preamplifier its full gain there. It is not built yet.
+
+Offset search read an undecided latch
+-------------------------------------
+
+The first successive-approximation form of the ``offset`` bench read each decision 0.2 ns before its
+strobe fell, but moved the search level by the CMP it saw 0.5 ns after the next CLK rise. A level within
+about 0.2 mV of the threshold kept the latch undecided for 2.2 ns at ss_cold, so CMP rose after the read
+and before the move. The bench then counted a low decision while the search stepped down, and three of
+150 runs in a clean-clone CI run ended with no high decision (ss_cold sample 12, sf_cold samples 6 and 29).
+The bench now reads each decision in the middle of the window that moves the level, and all 150 runs gave
+a value in the next CI run.
