@@ -29,7 +29,7 @@ stimulus:
 	$(PYTHON) -m benches.make_stimulus
 
 # the column converting the pattern set at tt, with the codes read
-patterns: rtl
+patterns: rtl gds
 	$(SIGNOFF) sim signoff/dulmac.toml patterns --corner tt --at clock_mhz=160
 
 pytest:
@@ -43,16 +43,16 @@ signoff: rtl gds
 test: pytest signoff
 
 # longer sweeps outside CI, recorded in doc/sweeps.rst
-every-count: rtl
+every-count: rtl gds
 	$(SIGNOFF) sim benches/sweeps.toml every_count --corner ss_cold,sf_cold -j $(JOBS) --out build/sweeps/every_count
 
-mismatch-sweep: rtl
+mismatch-sweep: rtl gds
 	$(SIGNOFF) sim benches/sweeps.toml pattern_samples --corner ss_cold -j $(JOBS) --out build/sweeps/mismatch
 
 # block benches at the crossings of benches/crossed.toml, outside CI, two runs at a time
 CROSSINGS = ss_fast_supply_hot,ff_slow_supply_cold,ff_slow_supply_hot,sf_fast_supply_cold,fs_slow_supply_hot,ss_passives_low,ff_passives_high
 CROSSED_BENCHES = decision storage_loop offset storage step zero_rows droop dac_weights
-crossed:
+crossed: gds
 	status=0; for bench in $(CROSSED_BENCHES); do \
 		at=; if [ $$bench = storage ]; then at="--at clock_mhz=160"; fi; \
 		$(SIGNOFF) sim benches/crossed.toml $$bench --corner $(CROSSINGS) --samples 0 $$at -j 2 \

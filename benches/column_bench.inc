@@ -30,5 +30,6 @@ xcolumn vdd_analog vdd_digital 0 clk we d store_l en_l half_l strobe_en_l win_l
 + wsel32 wsel33 wsel34 wsel35 wsel36 wsel37 wsel38 wsel39 wsel40 wsel41 wsel42 wsel43 wsel44 wsel45 wsel46 wsel47
 + wsel48 wsel49 wsel50 wsel51 wsel52 wsel53 wsel54 wsel55 wsel56 wsel57 wsel58 wsel59 wsel60 wsel61 wsel62 wsel63
 + column
-.include ../cells/array_estimate.spice
+.include ../cells/array.spice
+.include ../cells/bitcell.spice
 .include ../cells/column.spice

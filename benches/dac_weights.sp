@@ -1,21 +1,21 @@
 dac group weights against the mean cell unit on the floating line
 .option num_threads=1
+* KLU factors the matrix of 64 rows about five times faster than the default solver
+.option klu
 
 * switching events fall on a grid of step times
-.param first=30n step=5n edge=100p
+.param first=20n step=4n edge=100p
 .func t(k) {first+k*step}
 .csparam stop_time={first+33*step}
 
 * supply
 vsupply supply 0 {vdd}
 
-* write ones into the eight cells
+* write ones into every cell
 vd d_source 0 {vdd}
 rd d_source d 300
 vwe we_source 0 pwl(0 0 2n 0 2.1n {vdd} 8n {vdd} 8.1n 0)
 rwe we_source we 300
-vwsel wsel_source 0 {vdd}
-rwsel wsel_source wsel 300
 xwrite_enable we win 0 0 supply supply write sky130_fd_sc_hd__and2_4
 xwrite d write bl blb supply 0 write_driver
 
@@ -74,87 +74,45 @@ vhalfb halfb_source 0 pwl(0 {vdd} {t(20)} {vdd} {t(20)+edge} 0 {t(23)} 0 {t(23)+
 rhalfb halfb_source halfb 300
 xdac line ref db6 db5 db4 db3 db2 db1 db0 halfb supply 0 dac
 
-* eight cells that rise and fall together and make the mean cell unit
+* eight rows that rise and fall together and make the mean cell unit
 * The mean unit's own mismatch dominates: the 64 group's error has a sigma of sqrt(64 + 64^2/8) = 24 times
 * that of one unit.
-vx x_source 0 pwl(0 0 {t(25)} 0 {t(25)+edge} {vdd} {t(26)} {vdd} {t(26)+edge} 0)
-rx x_source x 300
-ven en_source 0 {vdd}
-ren en_source en 300
-xrow0 x en wsel write in0 inb0 wl0 supply 0 row_driver
-xcell0 line in0 inb0 wl0 bl blb supply 0 bitcell
-xrow1 x en wsel write in1 inb1 wl1 supply 0 row_driver
-xcell1 line in1 inb1 wl1 bl blb supply 0 bitcell
-xrow2 x en wsel write in2 inb2 wl2 supply 0 row_driver
-xcell2 line in2 inb2 wl2 bl blb supply 0 bitcell
-xrow3 x en wsel write in3 inb3 wl3 supply 0 row_driver
-xcell3 line in3 inb3 wl3 bl blb supply 0 bitcell
-xrow4 x en wsel write in4 inb4 wl4 supply 0 row_driver
-xcell4 line in4 inb4 wl4 bl blb supply 0 bitcell
-xrow5 x en wsel write in5 inb5 wl5 supply 0 row_driver
-xcell5 line in5 inb5 wl5 bl blb supply 0 bitcell
-xrow6 x en wsel write in6 inb6 wl6 supply 0 row_driver
-xcell6 line in6 inb6 wl6 bl blb supply 0 bitcell
-xrow7 x en wsel write in7 inb7 wl7 supply 0 row_driver
-xcell7 line in7 inb7 wl7 bl blb supply 0 bitcell
+* Sources stand in for the row drivers, since the bench fits settled steps and the drivers only set their edges.
+vx x 0 pwl(0 0 {t(25)} 0 {t(25)+edge} {vdd} {t(26)} {vdd} {t(26)+edge} 0)
+vxb xb 0 pwl(0 {vdd} {t(25)} {vdd} {t(25)+edge} 0 {t(26)} 0 {t(26)+edge} {vdd})
+rin0 x in0 300
+rinb0 xb inb0 300
+rin1 x in1 300
+rinb1 xb inb1 300
+rin2 x in2 300
+rinb2 xb inb2 300
+rin3 x in3 300
+rinb3 xb inb3 300
+rin4 x in4 300
+rinb4 xb inb4 300
+rin5 x in5 300
+rinb5 xb inb5 300
+rin6 x in6 300
+rinb6 xb inb6 300
+rin7 x in7 300
+rinb7 xb inb7 300
+* every word line opens with the write window, so the 56 idle rows hold known weights
+vwl wl_source 0 pwl(0 0 2n 0 2.1n {vdd} 8n {vdd} 8.1n 0)
+rwl wl_source wl 300
 
-* unit capacitors of the other 56 rows, whose idle gates hold their plates at VSS
-xidle0 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle1 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle2 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle3 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle4 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle5 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle6 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle7 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle8 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle9 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle10 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle11 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle12 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle13 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle14 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle15 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle16 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle17 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle18 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle19 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle20 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle21 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle22 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle23 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle24 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle25 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle26 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle27 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle28 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle29 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle30 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle31 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle32 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle33 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle34 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle35 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle36 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle37 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle38 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle39 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle40 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle41 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle42 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle43 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle44 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle45 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle46 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle47 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle48 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle49 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle50 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle51 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle52 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle53 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle54 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xidle55 line 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xarray line bl blb supply 0
++ in0 in1 in2 in3 in4 in5 in6 in7 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ inb0 inb1 inb2 inb3 inb4 inb5 inb6 inb7 supply supply supply supply supply supply supply supply
++ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
++ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
++ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
++ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
++ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
++ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
++ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl array
 
 .save v(line) v(store) v(db6) v(db5) v(db4) v(db3) v(db2) v(db1) v(db0) v(halfb) v(x)
 .save v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7)

@@ -3,7 +3,8 @@ line droop over one conversion
 * KLU factors the column's matrix about five times faster than the default solver
 .option klu
 .param period=6.25n edge=100p
-.include ../cells/array_estimate.spice
+.include ../cells/array.spice
+.include ../cells/bitcell.spice
 .include ../cells/column.spice
 
 * supplies

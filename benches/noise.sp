@@ -2,7 +2,8 @@ comparator input noise with kT/C of the line and the reference, an estimate from
 .option num_threads=1
 * KLU breaks .noise, so the Sparse solver is chosen
 .option sparse
-.include ../cells/array_estimate.spice
+.include ../cells/array.spice
+.include ../cells/bitcell.spice
 
 * the band integrated at the preamplifier output
 * The output pole of the preamplifier limits the noise that the latch sees, so the band reaches far above it.

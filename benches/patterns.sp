@@ -16,7 +16,7 @@ vd d_source 0 pwl(0 0 {t0+4.75*period} 0 {t0+4.75*period+edge} {vdd} {t0+13.5*pe
 rd d_source d 200
 
 .save v(clk) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(store_l)
-.save v(xcolumn.xarray.xcell1.bot) v(xcolumn.xarray.xcell62.bot)
+.save v(xcolumn.xarray.xcell1_bot) v(xcolumn.xarray.xcell62_bot)
 
 * times for the control section, which reads no parameters
 .csparam stop_time={t0+48.5*period}
@@ -28,8 +28,8 @@ set wr_singlescale
 set wr_vecnames
 tran 100p $&stop_time 0 $&max_step
 * lowest bottom plate of two zero-weight rows during the search, judged for patterns 1, 2 and 6
-meas tran bottom1 min v(xcolumn.xarray.xcell1.bot) from=$&search_start to=$&search_end
-meas tran bottom62 min v(xcolumn.xarray.xcell62.bot) from=$&search_start to=$&search_end
+meas tran bottom1 min v(xcolumn.xarray.xcell1_bot) from=$&search_start to=$&search_end
+meas tran bottom62 min v(xcolumn.xarray.xcell62_bot) from=$&search_start to=$&search_end
 let lowest = bottom1*1000
 if bottom62 lt bottom1
   let lowest = bottom62*1000

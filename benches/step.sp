@@ -2,7 +2,8 @@ line step per count at both ends of the array and in the dac
 .option num_threads=1
 * KLU factors the column's matrix about five times faster than the default solver
 .option klu
-.include ../cells/array_estimate.spice
+.include ../cells/array.spice
+.include ../cells/bitcell.spice
 * the blocks around the array, for a configuration that lists the array alone
 .include ../cells/row_driver.spice
 .include ../cells/write_driver.spice

@@ -2,7 +2,8 @@ zero-weight rows driven on a floating line
 .option num_threads=1
 * KLU factors the column's matrix about five times faster than the default solver
 .option klu
-.include ../cells/array_estimate.spice
+.include ../cells/array.spice
+.include ../cells/bitcell.spice
 
 * supply
 vsupply supply 0 {vdd}
@@ -127,15 +128,15 @@ xarray line bl blb supply 0
 + wl32 wl33 wl34 wl35 wl36 wl37 wl38 wl39 wl40 wl41 wl42 wl43 wl44 wl45 wl46 wl47
 + wl48 wl49 wl50 wl51 wl52 wl53 wl54 wl55 wl56 wl57 wl58 wl59 wl60 wl61 wl62 wl63 array
 
-.save v(line) v(xarray.xcell1.bot) v(xarray.xcell32.bot) v(xarray.xcell63.bot)
+.save v(line) v(xarray.xcell1_bot) v(xarray.xcell32_bot) v(xarray.xcell63_bot)
 .control
 tran 20p 48n
 meas tran line_reset find v(line) at=34.5n
 meas tran line_low find v(line) at=39.5n
 meas tran line_driven find v(line) at=47.5n
-meas tran bottom1 min v(xarray.xcell1.bot) from=40n to=48n
-meas tran bottom32 min v(xarray.xcell32.bot) from=40n to=48n
-meas tran bottom63 min v(xarray.xcell63.bot) from=40n to=48n
+meas tran bottom1 min v(xarray.xcell1_bot) from=40n to=48n
+meas tran bottom32 min v(xarray.xcell32_bot) from=40n to=48n
+meas tran bottom63 min v(xarray.xcell63_bot) from=40n to=48n
 let count = (line_reset - line_low) / 64
 let shift = abs(line_driven - line_low) / count
 let lowest = 1000 * min(bottom1, min(bottom32, bottom63))

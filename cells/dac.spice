@@ -162,14 +162,26 @@ xunit0_0 LINE plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * half unit, a smaller side because the kit adds an edge bias to each side
 xhalf LINE plate_half sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
 
+* line strap over each unit, as extraction finds it on a drawn cell
+* A drawn cell couples 0.34 fF from the strap to its own plate, 3.7 % of its unit. Each group carries the
+* same for each of its units, so that a group and its count of cells move the same charge.
+cstrap6 LINE plate6 21.76f
+cstrap5 LINE plate5 10.88f
+cstrap4 LINE plate4 5.44f
+cstrap3 LINE plate3 2.72f
+cstrap2 LINE plate2 1.36f
+cstrap1 LINE plate1 0.68f
+cstrap0 LINE plate0 0.34f
+cstrap_half LINE plate_half 0.17f
+
 * line wiring estimate over the dac, matched on ref
 cline_wire LINE VSS 40f
 cref_wire REF VSS 40f
 
 * reference capacitor
-* 216 units with the wiring estimate above match the line's 191.5 units and its parasitic
-* (mostly the array wiring and the preamplifier gate) at the reset level, so the two storage gates
-* see equal loads. Recount it whenever the line's parasitic changes.
+* 214 units with the wiring estimate above match the line's 191.5 units and its parasitic
+* (mostly the preamplifier gate, the strap and the extracted array wiring) at the reset level, so the two
+* storage gates see equal loads. Recount it whenever the line's parasitic changes.
 xref0 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref1 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref2 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -384,7 +396,5 @@ xref210 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref211 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref212 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref213 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref214 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref215 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .ends dac

@@ -152,3 +152,15 @@ and before the move. The bench then counted a low decision while the search step
 150 runs in a clean-clone CI run ended with no high decision (ss_cold sample 12, sf_cold samples 6 and 29).
 The bench now reads each decision in the middle of the window that moves the level, and all 150 runs gave
 a value in the next CI run.
+
+Drawn cells heavier than the DAC units
+--------------------------------------
+
+Extraction of the drawn array finds 0.34 fF from the metal 4 LINE strap to each unit's own bottom plate,
+beside the MIM itself. A drawn cell therefore moves 3.7 % more charge than a schematic DAC unit, which
+would make the 64 group read about 2 counts light against 64 drawn cells. The DAC now carries the same
+0.34 fF from LINE to each group's plate for each unit it holds, and 0.17 fF on the half unit. With the
+strap on the DAC and not on the cells, the ``dac_weights`` bench read the 64 group 1.85 to 2.02 counts
+heavy over 20 samples at ss_cold (``signoff sim`` with ``--schematic``), and within 0.011 count with the
+extracted array in two samples at ss_cold. The reference capacitor went from 216 to 214 units, since the
+extracted array puts 15 fF less on the line than the estimated wire loads did.

@@ -299,7 +299,7 @@ def main():
         for row in range(ROWS):
             label(top, MET1, f"{name}{row}", 0.1, row * PITCH + height)
     # named as the extracted netlist names them, so that a probe finds them with or without an lvs match
-    for row in (1, 62):
+    for row in (1, 32, 62, 63):
         label(top, MET3, f"xcell{row}_bot", exit_x + VIA2_OFFSET, row * PITCH + Y_UP)
 
     GDS.parent.mkdir(parents=True, exist_ok=True)

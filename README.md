@@ -116,10 +116,12 @@ in metal 2. `layout/plot.py` draws the pictures below from the built GDS.
 | the planted fault `fault_layout`, one unit's top-plate contact left out | lvs fails | caught | the same |
 
 The 0.34 fF from LINE to each unit's own plate is the metal 4 over the MIM, which extraction counts beside
-the MIM itself. A drawn cell therefore weighs about 3.7 % more than a schematic DAC unit, which has no such
-load yet. Before the whole-column benches take the extracted array, the DAC units must carry the same load
-(listed in `signoff/pending`). Until then they simulate `cells/array_estimate.spice`, the schematic bit
-cells with the estimated wire loads of the first plan.
+the MIM itself. The DAC units carry the same load in `cells/dac.spice`, so that a group and its count of
+drawn cells move the same charge (`doc/design_failures.rst`). `signoff/dulmac.toml` lists the array with its
+layout, so every whole-column bench and `dac_weights` simulate the extracted array. A run with
+`--schematic` takes `cells/array.spice`, which has no strap, against the strapped DAC, and reads the 64
+group about 2 counts heavy. The benches probe the bottom plates by their extracted names, such as
+`xcell1_bot`, which a `--schematic` run does not have.
 
 ![the drawn array, row 0 on the left](doc/array.png)
 
@@ -258,7 +260,7 @@ simulation is in `doc/design_failures.rst`.
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a file: `bitcell`, `array` (the LVS schematic), `array_estimate` (the bit cells with estimated wire loads, for the whole-column benches), `row_driver`, `write_driver`, `line_switch`, `dac`, `comparator`, `column` |
+| `cells/` | one SPICE subcircuit a file: `bitcell`, `array` (the LVS schematic), `row_driver`, `write_driver`, `line_switch`, `dac`, `comparator`, `column` |
 | `layout/` | `array.py`, the gdstk script of the drawn array, and `plot.py`, its pictures |
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks, their stimulus generator and the measurement scripts that the decks' post steps run |
