@@ -1,7 +1,8 @@
 dac group weights against the mean cell unit on the floating line
 .option num_threads=1
-* KLU factors the matrix of 64 rows about five times faster than the default solver
-.option klu
+* KLU factors the matrix of 64 rows about five times faster than the default solver, and bypass skips the
+* transistors of the static rows. Bypass moved a group's weight by under 0.004 count and took 30 % of the time.
+.option klu bypass=1
 
 * switching events fall on a grid of step times
 .param first=20n step=4n edge=100p

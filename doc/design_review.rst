@@ -109,7 +109,9 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - serious
      - One margin table shares the half count; the row coupling is budgeted at Cu/1024 a row.
      - ``zero_rows`` (row ``zero_weight_shift``); ``noise`` prints the comparator's input noise estimate
-       (row ``comparator_noise``, reported). The model that prints each term is not built yet.
+       (row ``comparator_noise``, reported); ``parasitics`` in ``signoff/array.toml`` reads the line's
+       coupling to each row's IN, INB and WL from the extraction (row ``row_coupling``, 3.3 aF against
+       9 aF). The model that prints each term is not built yet.
    * - R12
      - CI outgrew 30 minutes and 200 CPU-minutes before the array was even extracted.
      - serious
@@ -122,15 +124,19 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - Capacitance-only extraction drops the bit-line resistance behind the 64-row write at fs_hot.
      - serious
      - Bit lines drawn for at most 60 Ω end to end: 0.6 µm of metal 2, 47 Ω.
-     - The drawn width in ``layout/array.py``. The 64-row write of ``zero_rows`` at fs_hot with the array
-       extracted is not run yet, since the whole-column benches do not take the extracted array yet.
+     - ``zero_rows`` writes all ones, then all zeros, into the 64 rows at once with the array extracted. At
+       fs_hot the 63 driven zero-weight rows then moved the line by 0.0084 count, where a row left at one
+       would move it by a count (row ``zero_weight_shift``, last CI run). The pattern runs with the array
+       extracted gave no wrong code at any corner. The extraction leaves out the bit lines' 47 Ω, against
+       the 129 Ω of the schematic estimate, whose write passed at fs_hot.
    * - R14
      - Inner-node probes of the pattern deck break on a flat extracted netlist.
      - minor
-     - The probed bottom plates are labelled in the array's top cell, as ``xcell1_bot`` and ``xcell62_bot``,
-       the names of the extracted netlist. The planted layout fault targets ``lvs``.
-     - ``fault_layout`` is caught by ``lvs`` in ``signoff/array.toml``. ``zero_weight_bottom`` with the
-       array extracted is not run yet.
+     - The probed bottom plates are labelled in the array's top cell, as ``xcell1_bot``, ``xcell32_bot``,
+       ``xcell62_bot`` and ``xcell63_bot``, the names of the extracted netlist, and the benches probe those
+       names. The planted layout fault targets ``lvs``.
+     - ``fault_layout`` is caught by ``lvs`` in ``signoff/array.toml``. ``zero_weight_bottom`` read -10.3 to
+       -5.2 mV with the array extracted, over all five corners and patterns 1, 2 and 6 (last CI run).
    * - R15
      - RST_N released within a flip-flop's recovery time of a CLK edge leaves registers out of step.
      - minor

@@ -1,8 +1,8 @@
 Sweeps
 ======
 
-Two sweeps are longer than CI can hold. Both run on the schematics with estimated wire loads, as make
-targets, and their results are recorded here, failures too.
+Two sweeps are longer than CI can hold. Both run as make targets on the whole column with the drawn
+array's extracted netlist, and their results are recorded here, failures too.
 
 Every count
 -----------
@@ -30,33 +30,30 @@ sf_cold   39 to 51   39 to 51     0
 sf_cold   52 to 64   52 to 64     0
 ========= ========== ============ ===========
 
-These runs were made with the design as it stands: the strobe's delay gate clocked only while decisions
-are enabled, and one write enable for the rows. The mismatch sweep below came before both changes, with the
-earlier dlygate4sd1 strobe gate, whose strobe came 0.25 ns sooner at ss_cold than now.
+These runs were made with the design as it stands, the array extracted and the DAC units carrying the
+strap load of a drawn unit. The same sweep on the schematics with estimated wire loads, before the array
+was drawn, also read every count right at both corners.
 
 Mismatch
 --------
 
 ``make mismatch-sweep`` converts the pattern set at ss_cold and 160 MHz with ten fixed-seed mismatch samples
-(signoff's seeds 1 to 10), and once without mismatch. Each run first converts the count of 27, then its
+(signoff's seeds 1 to 10), with the array extracted. Each run first converts the count of 27, then its
 pattern, so a run reads two codes.
 
-Every one of the 77 runs read both codes right.
+Every one of the 70 runs read both codes right.
 
-======= ===== =================== ============================
-pattern count runs                wrong codes
-======= ===== =================== ============================
-0       0     nominal, 10 samples 0
-1       1     nominal, 10 samples 0
-2       1     nominal, 10 samples 0
-3       32    nominal, 10 samples 0
-4       63    nominal, 10 samples 0
-5       64    nominal, 10 samples 0
-6       0     nominal, 10 samples 0
-======= ===== =================== ============================
+======= ===== ========== ============
+pattern count runs       wrong codes
+======= ===== ========== ============
+0       0     10 samples 0
+1       1     10 samples 0
+2       1     10 samples 0
+3       32    10 samples 0
+4       63    10 samples 0
+5       64    10 samples 0
+6       0     10 samples 0
+======= ===== ========== ============
 
-The recorded run used the target's earlier form, ``signoff sim signoff/dulmac.toml patterns --corner
-ss_cold --at pattern=0,1,2,3,4,5,6 --at clock_mhz=160 --samples 10``. It also judged ``zero_weight_bottom``
-at patterns 3, 4 and 5, whose probed rows hold a weight of 1 there, so the command exited with an error
-although every code was right. The target now runs the same deck and samples through a bench of its own in
-``benches/sweeps.toml``. The run had the dlygate4sd1 strobe gate, as the every-count runs above.
+An earlier run of the same sweep on the schematics with estimated wire loads, with the earlier dlygate4sd1
+strobe gate and once more without mismatch, also read every code right in all 77 runs.

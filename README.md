@@ -19,44 +19,45 @@ measured, and the line's total capacitance sets the step size but not the code.
 ## Results
 
 Every figure below comes from the last run of `.ci/run` on a clean clone, that is `signoff run
-signoff/dulmac.toml`, on the schematics with estimated wire loads, unless the row names another run. The
-array is drawn and judged on its own (section "Drawn array"), but the whole-column benches do not simulate
-its extracted netlist yet. The Python model is not built, so no figure comes from the model. Corners are
-those of the limits file: tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ff_hot (1.98 V, 85 °C), sf_cold and
-fs_hot.
+signoff/dulmac.toml`, unless the row names another run. The source column says what was simulated.
+"Extracted" means the drawn array's capacitance-only extraction among the schematics of the other blocks,
+which are not drawn yet. "Schematic" means a block bench that holds no array. The Python model is not built,
+so no figure comes from the model. `signoff` reports the extracted runs as met on the schematic, since
+the blocks around the array have no layout yet. Corners are those of the limits file: tt (1.8 V, 27 °C), ss_cold
+(1.62 V, -40 °C), ff_hot (1.98 V, 85 °C), sf_cold and fs_hot.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| exact_codes, wrong codes on the pattern set at 160 MHz | 0 | 0 in all 35 runs | all five | schematic |
-| hard_codes, wrong codes over the hard counts at 160 MHz | 0 | 0 | ss_cold, sf_cold | schematic |
-| hard_codes_margin, the hard counts at 176 MHz | 0 | 0 | ss_cold | schematic |
-| mismatch_codes, patterns 4 and 5 with 2 mismatch samples each | 0 | 0 in all 4 runs | ss_cold | schematic |
-| random_codes, wrong codes over four random conversions | 0 | 0 | tt | schematic |
-| energy per conversion, analog blocks and row drivers | ≤ 25 pJ | 21.5 pJ | tt | schematic |
-| line_step, smallest line step per count | ≥ 7 mV | 7.53 mV | ss_cold | schematic |
-| droop over 94 ns, patterns 5 and 6 | ≤ 0.25 count | 0.017 count | ff_hot | schematic |
+| exact_codes, wrong codes on the pattern set at 160 MHz | 0 | 0 in all 35 runs | all five | extracted |
+| hard_codes, wrong codes over the hard counts at 160 MHz | 0 | 0 | ss_cold, sf_cold | extracted |
+| hard_codes_margin, the hard counts at 176 MHz | 0 | 0 | ss_cold | extracted |
+| mismatch_codes, patterns 4 and 5 with 2 mismatch samples each | 0 | 0 in all 4 runs | ss_cold | extracted |
+| random_codes, wrong codes over four random conversions | 0 | 0 | tt | extracted |
+| energy per conversion, analog blocks and row drivers | ≤ 25 pJ | 22.1 pJ | tt | extracted |
+| line_step, smallest line step per count | ≥ 7 mV | 7.81 mV | ss_cold | extracted |
+| droop over 94 ns, patterns 5 and 6 | ≤ 0.25 count | 0.027 count | ff_hot | extracted |
 | comparator_offset, residual sigma of 30 samples | ≤ 1 mV | 0.68, 0.54, 0.82, 0.56 and 0.75 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
 | storage_loop_phase_margin | ≥ 60° | 93.6° to 94.5° | all five | schematic |
-| dac_weight_error, largest group error, 20 samples | ≤ 0.25 count | 0.130 count | ss_cold | schematic |
-| dac_weight_sigma, sigma of the 64 group's error, 20 samples | 0.025 to 0.1 count | 0.058 count | ss_cold | schematic |
+| dac_weight_error, largest group error, 20 samples | ≤ 0.25 count | 0.119 count | ss_cold | extracted |
+| dac_weight_sigma, sigma of the 64 group's error, 20 samples | 0.025 to 0.1 count | 0.043 count | ss_cold | extracted |
 | stored_offset, sigma of 30 samples (reported) | none | 1.12 to 1.14 mV | all five | schematic |
-| comparator_noise, input noise estimate from `.noise` (reported) | none | 254 µV at tt, 199 µV at ss_cold | tt, ss_cold | schematic |
-| fast_codes, pattern set at 320 MHz (stretch) | 0 | 0 in all 7 runs | tt | schematic |
+| comparator_noise, input noise estimate from `.noise` (reported) | none | 254 µV at tt, 199 µV at ss_cold | tt, ss_cold | extracted |
+| fast_codes, pattern set at 320 MHz (stretch) | 0 | 0 in all 7 runs | tt | extracted |
 | model_yield, model_agreement | ≥ 99 %, ≤ 0.25 count | not built | | |
 | sequencer_bench, sequencer_reset, flow rows | 0, ≥ 0 ns | not built | | |
 
 The planted fault `fault_dac_group` (one unit left out of the 16 group) was caught: `dac_weight_error` read
-0.97 to 1.04 count in all 20 samples. The design review's own rows are judged in the same run.
+0.95 to 1.01 count in all 20 samples. The design review's own rows are judged in the same run.
 
-| row | limit | result | corners |
-|---|---|---|---|
-| zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -10.0 to -4.8 mV | all five, patterns 1, 2 and 6 |
-| zero_weight_shift, line shift from 63 driven zero-weight rows (R1) | ≤ 0.05 count | 0.0006 count at most | all five |
-| store_pulses over the four conversions of the random run (R2) | exactly 4 | 4 | tt |
-| strobe_delay, CLK fall to strobe (R2) | ≤ 0.76 ns | 0.73 ns | ss_cold |
-| write_during_conversion, 32 rows written between bit 5 and bit 4 (R3) | 0 wrong codes | 0 | tt |
-| storage_common_mode, error after 4 cycles from a 100 mV common offset, 10 samples (R4) | ≤ 0.4 mV | 0.057 mV | tt, 160 and 320 MHz |
-| decision_time, strobe to CMP for half a count (R7) | ≤ 1.2 ns | 0.59 ns | ss_cold |
+| row | limit | result | corners | source |
+|---|---|---|---|---|
+| zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -10.3 to -5.2 mV | all five, patterns 1, 2 and 6 | extracted |
+| zero_weight_shift, line shift from 63 driven zero-weight rows (R1) | ≤ 0.05 count | 0.010 count at most | all five | extracted |
+| store_pulses over the four conversions of the random run (R2) | exactly 4 | 4 | tt | extracted |
+| strobe_delay, CLK fall to strobe (R2) | ≤ 0.76 ns | 0.73 ns | ss_cold | schematic |
+| write_during_conversion, 32 rows written between bit 5 and bit 4 (R3) | 0 wrong codes | 0 | tt | extracted |
+| storage_common_mode, error after 4 cycles from a 100 mV common offset, 10 samples (R4) | ≤ 0.4 mV | 0.057 mV | tt, 160 and 320 MHz | schematic |
+| decision_time, strobe to CMP for half a count (R7) | ≤ 1.2 ns | 0.59 ns | ss_cold | schematic |
 
 The rows and parts not built yet stand in `signoff/pending`. The hard counts are the counts whose trials
 swing from at least 7.5 counts to half a count of the other sign (32, 16, 47, 8, 23, 40 and 55), chosen by
@@ -88,11 +89,11 @@ came 0.25 ns sooner at ss_cold than now.
 
 | term | figure | run |
 |---|---|---|
-| capacitor mismatch, sigma of the 64 group against eight cells | 0.058 count (0.050 expected from 0.209 % a unit) | `dac_weights`, 20 samples at ss_cold |
+| capacitor mismatch, sigma of the 64 group against eight cells | 0.043 count (0.050 expected from 0.209 % a unit) | `dac_weights`, 20 samples at ss_cold, extracted |
 | residual offset after storage | sigma 0.54 mV at ss_cold, 0.54 to 0.82 mV over the corners | `offset`, 30 samples a corner |
 | comparator input noise, preamplifier and kT/C, an estimate from `.noise` | 254 µV at tt, 199 µV at ss_cold, latch not included | `noise` |
-| droop over a conversion | 0.017 count at ff_hot, 0.041 count at ss_cold | `droop`; ss_cold from a `signoff sim` run with the earlier strobe gate |
-| coupling of 63 driven zero-weight rows | 0.0006 count at most | `zero_rows` |
+| droop over a conversion | 0.027 count at ff_hot, 0.041 count at ss_cold | `droop`, extracted; ss_cold from a `signoff sim` run on the schematics with the earlier strobe gate |
+| coupling of 63 driven zero-weight rows | 0.010 count at most | `zero_rows`, extracted |
 
 ### Drawn array
 
@@ -108,7 +109,7 @@ in metal 2. `layout/plot.py` draws the pictures below from the built GDS.
 | row pitch, cell | ≥ 3.5 µm | 3.5 µm, 17.99 µm by 3.5 µm | `layout/array.py` |
 | DRC errors, KLayout and Magic | 0 | 0 | `signoff run signoff/array.toml` |
 | LVS | match | 640 devices and 197 ports match | the same |
-| line_step with the array extracted | ≥ 7 mV | 7.73 mV | the same, ss_cold |
+| line_step with the array extracted | ≥ 7 mV | 7.81 mV | the same, ss_cold |
 | line_quiet, LINE to ground and quiet nets | ≤ 200 fF | 15.4 fF | the same, extracted |
 | row_coupling, LINE to one row's IN, INB and WL | ≤ 9 aF | 3.3 aF | the same, extracted |
 | LINE to a unit's own bottom plate outside the MIM (reported) | none | 0.34 fF a unit | the same, extracted |
