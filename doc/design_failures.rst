@@ -161,6 +161,7 @@ beside the MIM itself. A drawn cell therefore moves 3.7 % more charge than a sch
 would make the 64 group read about 2 counts light against 64 drawn cells. The DAC now carries the same
 0.34 fF from LINE to each group's plate for each unit it holds, and 0.17 fF on the half unit. With the
 strap on the DAC and not on the cells, the ``dac_weights`` bench read the 64 group 1.85 to 2.02 counts
-heavy over 20 samples at ss_cold (``signoff sim`` with ``--schematic``), and within 0.011 count with the
-extracted array in two samples at ss_cold. The reference capacitor went from 216 to 214 units, since the
-extracted array puts 15 fF less on the line than the estimated wire loads did.
+heavy over 20 samples at ss_cold (``signoff sim`` with ``--schematic``). With the extracted array the
+largest group error was 0.118 count over 20 samples at ss_cold, in the last CI run. The reference
+capacitor went from 216 to 214 units, since the extracted array puts 15 fF less on the line than the
+estimated wire loads did.

@@ -38,8 +38,8 @@ the blocks around the array have no layout yet. Corners are those of the limits 
 | droop over 94 ns, patterns 5 and 6 | ≤ 0.25 count | 0.027 count | ff_hot | extracted |
 | comparator_offset, residual sigma of 30 samples | ≤ 1 mV | 0.68, 0.54, 0.82, 0.56 and 0.75 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
 | storage_loop_phase_margin | ≥ 60° | 93.6° to 94.5° | all five | schematic |
-| dac_weight_error, largest group error, 20 samples | ≤ 0.25 count | 0.119 count | ss_cold | extracted |
-| dac_weight_sigma, sigma of the 64 group's error, 20 samples | 0.025 to 0.1 count | 0.043 count | ss_cold | extracted |
+| dac_weight_error, largest group error, 20 samples | ≤ 0.25 count | 0.118 count | ss_cold | extracted |
+| dac_weight_sigma, sigma of the 64 group's error, 20 samples | 0.025 to 0.1 count | 0.044 count | ss_cold | extracted |
 | stored_offset, sigma of 30 samples (reported) | none | 1.12 to 1.14 mV | all five | schematic |
 | comparator_noise, input noise estimate from `.noise` (reported) | none | 254 µV at tt, 199 µV at ss_cold | tt, ss_cold | extracted |
 | fast_codes, pattern set at 320 MHz (stretch) | 0 | 0 in all 7 runs | tt | extracted |
@@ -47,7 +47,7 @@ the blocks around the array have no layout yet. Corners are those of the limits 
 | sequencer_bench, sequencer_reset, flow rows | 0, ≥ 0 ns | not built | | |
 
 The planted fault `fault_dac_group` (one unit left out of the 16 group) was caught: `dac_weight_error` read
-0.95 to 1.01 count in all 20 samples. The design review's own rows are judged in the same run.
+0.94 to 1.01 count in all 20 samples. The design review's own rows are judged in the same run.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ came 0.25 ns sooner at ss_cold than now.
 
 | term | figure | run |
 |---|---|---|
-| capacitor mismatch, sigma of the 64 group against eight cells | 0.043 count (0.050 expected from 0.209 % a unit) | `dac_weights`, 20 samples at ss_cold, extracted |
+| capacitor mismatch, sigma of the 64 group against eight cells | 0.044 count (0.050 expected from 0.209 % a unit) | `dac_weights`, 20 samples at ss_cold, extracted |
 | residual offset after storage | sigma 0.54 mV at ss_cold, 0.54 to 0.82 mV over the corners | `offset`, 30 samples a corner |
 | comparator input noise, preamplifier and kT/C, an estimate from `.noise` | 254 µV at tt, 199 µV at ss_cold, latch not included | `noise` |
 | droop over a conversion | 0.027 count at ff_hot, 0.041 count at ss_cold | `droop`, extracted; ss_cold from a `signoff sim` run on the schematics with the earlier strobe gate |
@@ -148,33 +148,37 @@ that every failing item stands in `signoff/pending`.
 `.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The three sweeps are
 not part of CI.
 
-The last `.ci/run` on a clean clone took 29.9 minutes on 8 cores and 222 CPU-minutes, user and system
-time from `/usr/bin/time`, with `signoff/array.toml` run beside `signoff/dulmac.toml`. The run before it,
-without the drawn array, took 27.3 minutes and 200.2 CPU-minutes. The same pattern run took 3.3 minutes in
-the last run and 2.85 minutes in the one before, so the machine's speed moved the total by about a tenth.
-CI aims at 30 minutes and 200 CPU-minutes, so the CPU time is over and stands in `signoff/pending`. On a
-machine of 2 cores the runs would take about 110 minutes against the 120-minute cut-off. The table gives
-each bench's runs in the last CI run, timed from each run's deck to its last output with one run to a core.
+The last `.ci/run` on a clean clone took 29.7 minutes on 8 cores and 226.5 CPU-minutes, user and system
+time from `/usr/bin/time`, with `signoff/array.toml` run beside `signoff/dulmac.toml` and the extracted
+array in every whole-column bench. The run before it, the same but for bypass in `dac_weights`, took 32.1
+minutes and 247.5 CPU-minutes, and its pattern runs took 3.45 minutes each against 3.16 minutes in the
+last run, so the machine's speed moved the total by about a tenth. CI aims at 30 minutes and 200
+CPU-minutes, so the CPU time is over and stands in `signoff/pending`. On a machine of 2 cores the runs would
+take about 115 minutes against the 120-minute cut-off. The table gives each bench's runs in the last CI
+run, timed from each run's deck to its last output with one run to a core.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| `patterns` (35 at 160 MHz, 7 at 320 MHz, 4 with mismatch) | 46 | 3.3 | 153 |
-| `hard_counts` | 3 | 7.6 | 23 |
-| `offset` | 150 | 0.09 | 13 |
-| `zero_rows` | 5 | 1.7 | 8.4 |
-| `random` | 1 | 5.0 | 5.0 |
-| `dac_weights` | 20 | 0.23 | 4.5 |
-| the planted fault, `dac_weights` again in a copy of the project | 20 | | 53 s of wall time on 8 cores |
+| `patterns` (35 at 160 MHz, 7 at 320 MHz, 4 with mismatch) | 46 | 3.16 | 146 |
+| `hard_counts` | 3 | 8.1 | 24 |
+| `offset` | 150 | 0.08 | 11 |
+| `dac_weights` | 20 | 0.52 | 10 |
+| the planted fault, `dac_weights` again in a copy of the project | 20 | | 95 s of wall time on 8 cores |
+| `zero_rows` | 5 | 1.7 | 8.6 |
+| `random` | 1 | 5.1 | 5.1 |
 | `droop` | 1 | 3.6 | 3.6 |
-| `write_hold` | 1 | 2.5 | 2.5 |
-| `step` | 1 | 2.5 | 2.5 |
-| `storage` | 20 | 0.10 | 2.0 |
-| `noise`, `storage_loop`, `decision` | 8 | under 0.2 | 0.3 |
-| `signoff/array.toml`: DRC, LVS, extraction, `step` at ss_cold, `parasitics`, the planted layout fault | | | 4.2 |
+| `write_hold` | 1 | 2.6 | 2.6 |
+| `step` | 1 | 2.4 | 2.4 |
+| `storage` | 20 | 0.09 | 1.7 |
+| `noise`, `storage_loop`, `decision` | 8 | under 0.2 | 0.4 |
+| `signoff/array.toml`: DRC, LVS, extraction, `step` at ss_cold, `parasitics`, the planted layout fault | | | about 3 |
 
 The whole-column pattern runs hold two thirds of the time. Each is 48.5 clock periods long: the sixteen
 cycles of storage after reset, the count of 27, the write of the pattern's weights and the pattern's own
-conversion. The longest single run, a hard-count run, took 7.9 minutes against its 30-minute time-out.
+conversion. The longest single run, a hard-count run, took 8.2 minutes against its 30-minute time-out.
+The extracted array's 3,700 coupling capacitors made a whole-column run about a sixth slower than on the
+schematics (3.3 against 2.8 CPU-minutes a run, in `signoff sim` runs of the pattern bench at ss_cold side
+by side), and `dac_weights` now simulates all 64 extracted cells in place of eight schematic ones.
 
 Cuts made, in the order tried, each measured on a clean clone:
 
@@ -183,6 +187,9 @@ Cuts made, in the order tried, each measured on a clean clone:
 | KLU and bypass, a maximum step from the clock-to-output, a coarse and fine offset search, four random conversions | 289 |
 | the comparator's delay gate clocked only while decisions are enabled, one write enable for the rows, a pattern write of four cycles in place of seven | 227 |
 | the offset found by one successive-approximation search, two mismatch samples in place of three, 10 ns less storage in `zero_rows` | 200.2 |
+| the drawn array's configuration beside the column's (an addition, not a cut) | 222 |
+| every whole-column bench and `dac_weights` on the extracted array (an addition, not a cut) | 247.5 |
+| bypass in `dac_weights`, whose 56 idle rows are static | 226.5 |
 
 Tried and not kept: `set xtrtol=7`, which keeps ngspice's default step tolerance where XSPICE bridges lower
 it to 1, took 37 % off a pattern run at tt, but at ss_cold the latch resolved a preamplifier output of
