@@ -165,14 +165,15 @@ xhalf LINE plate_half sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
 * line strap over each unit, as extraction finds it on a drawn cell
 * A drawn cell couples 0.34 fF from the strap to its own plate, 3.7 % of its unit. Each group carries the
 * same for each of its units, so that a group and its count of cells move the same charge.
-cstrap6 LINE plate6 21.76f
-cstrap5 LINE plate5 10.88f
-cstrap4 LINE plate4 5.44f
-cstrap3 LINE plate3 2.72f
-cstrap2 LINE plate2 1.36f
-cstrap1 LINE plate1 0.68f
-cstrap0 LINE plate0 0.34f
-cstrap_half LINE plate_half 0.17f
+.param strap=0.34f
+cstrap6 LINE plate6 {64*strap}
+cstrap5 LINE plate5 {32*strap}
+cstrap4 LINE plate4 {16*strap}
+cstrap3 LINE plate3 {8*strap}
+cstrap2 LINE plate2 {4*strap}
+cstrap1 LINE plate1 {2*strap}
+cstrap0 LINE plate0 {strap}
+cstrap_half LINE plate_half {strap/2}
 
 * line wiring estimate over the dac, matched on ref
 cline_wire LINE VSS 40f
