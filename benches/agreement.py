@@ -4,7 +4,7 @@ from benches.codes import MeasureError
 from benches.make_stimulus import PATTERNS, ROWS, pattern_counts
 from model import column
 from model.blocks import BENCHES, BlockError, Corner, assemble, need, simulate
-from model.runs import Runs
+from model.runs import Runs, together
 
 
 def pattern_rows(pattern):
@@ -13,17 +13,27 @@ def pattern_rows(pattern):
     return pattern_counts()[pattern], sum(1 for row in range(ROWS) if drives(row))
 
 
-def line_parameters(runs):
-    """The model's terms of the line voltage at this corner; offset and noise do not move the line."""
-    group_units, half_units, step_mv = runs.weights()
-    levels, capacitance, follow = runs.line()
-    unit_ff, _, _ = runs.units()
+def line_parameters(runs, blocks):
+    """The model's terms of the line voltage at this corner; offset and noise do not move the line.
+
+    blocks holds the results of the calls that block_calls lists, in its order.
+    """
+    (group_units, half_units, step_mv), (levels, capacitance, follow), (unit_ff, _, _), coupling, droop = blocks
     return column.Parameters(
         corner=runs.corner.name, vdd=runs.corner.vdd, unit_ff=unit_ff, unit_sigma=0.0, half_sigma=0.0,
         step_mv=step_mv, line_levels_mv=levels, line_ff=capacitance, reference_follow=follow,
-        group_units=group_units, half_units=half_units, coupling_units=runs.coupling_units(),
-        offset_mean_mv=0.0, offset_sigma_mv=0.0, noise_mv=0.0, droop_mv_per_ns=runs.droop_mv_per_ns(),
+        group_units=group_units, half_units=half_units, coupling_units=coupling,
+        offset_mean_mv=0.0, offset_sigma_mv=0.0, noise_mv=0.0, droop_mv_per_ns=droop,
     ).check()
+
+
+def block_calls(runs):
+    return [(runs.weights,), (runs.line,), (runs.units,), (runs.coupling_units,), (runs.droop_mv_per_ns,)]
+
+
+def pattern_run(corner, pattern):
+    text = assemble(BENCHES / "agreement.sp", corner, parameters={"pattern": pattern})
+    return simulate(f"pattern_{pattern}", text, corner)[1]
 
 
 def error_counts(parameters, pattern, found):
@@ -38,11 +48,12 @@ def error_counts(parameters, pattern, found):
 def main():
     corner = Corner()
     runs = Runs(corner)
-    parameters = line_parameters(runs)
+    patterns = range(len(PATTERNS))
+    # the pattern runs are the longest, so they go first
+    results = together([(pattern_run, corner, pattern) for pattern in patterns] + block_calls(runs))
+    parameters = line_parameters(runs, results[len(patterns):])
     worst = 0.0
-    for pattern in range(len(PATTERNS)):
-        text = assemble(BENCHES / "agreement.sp", corner, parameters={"pattern": pattern})
-        _, found = simulate(f"pattern_{pattern}", text, corner)
+    for pattern, found in zip(patterns, results):
         error = error_counts(parameters, pattern, found)
         print(f"pattern{pattern}_error_counts = {error:.4f}")
         worst = max(worst, abs(error))

@@ -6,7 +6,7 @@ from pathlib import Path
 from benches.codes import MeasureError
 from model import column
 from model.blocks import BlockError, Corner
-from model.runs import Runs
+from model.runs import Runs, spread, together
 
 DIES = 1000
 SEED = 1
@@ -29,10 +29,13 @@ def kit_coefficient(kit, entry):
 
 def parameters(runs):
     corner = runs.corner
-    unit_ff, unit_sigma, half_sigma = runs.units(UNIT_SEED)
-    group_units, half_units, step_mv = runs.weights()
-    levels, capacitance, follow = runs.line()
-    offset_mean, offset_sigma = runs.offset_mv(OFFSET_SEEDS)
+    # the longest runs first
+    blocks = together([(runs.droop_mv_per_ns,), (runs.coupling_units,), (runs.line,), (runs.weights,),
+                       (runs.units, UNIT_SEED), (runs.noise_mv,)]
+                      + [(runs.input_offset_mv, seed) for seed in OFFSET_SEEDS])
+    droop, coupling, (levels, capacitance, follow), (group_units, half_units, step_mv), units, noise = blocks[:6]
+    unit_ff, unit_sigma, half_sigma = units
+    offset_mean, offset_sigma = spread(blocks[6:])
     return column.Parameters(
         corner=corner.name,
         vdd=corner.vdd,
@@ -45,11 +48,11 @@ def parameters(runs):
         reference_follow=follow,
         group_units=group_units,
         half_units=half_units,
-        coupling_units=runs.coupling_units(),
+        coupling_units=coupling,
         offset_mean_mv=offset_mean,
         offset_sigma_mv=offset_sigma,
-        noise_mv=runs.noise_mv(),
-        droop_mv_per_ns=runs.droop_mv_per_ns(),
+        noise_mv=noise,
+        droop_mv_per_ns=droop,
     ).check()
 
 

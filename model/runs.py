@@ -1,5 +1,7 @@
 import math
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -12,6 +14,9 @@ LEVEL = re.compile(r"^level (\S+) mv = (\S+) ff, follow (\S+)$", re.M)
 UNIT = re.compile(r"^unit (\w+) (\d) (\d+) = (\S+)$", re.M)
 HALF = re.compile(r"^half (\w+) = (\S+)$", re.M)
 DACS = 2
+# Block runs go side by side, one ngspice a worker. The planted model fault reruns the model bench after every
+# other item, so its runs in series would hold the whole CI for their sum.
+WORKERS = min(4, os.cpu_count() or 1)
 
 
 def unit_capacitors(log):
@@ -93,14 +98,18 @@ class Runs:
     def noise_mv(self):
         return need(self.run("noise", "noise.sp")[1], "input_noise_uv", "noise") / 1e3
 
-    def offset_mv(self, seeds):
-        """Mean and sigma of the comparator's input offset over fixed-seed samples.
+    def input_offset_mv(self, seed):
+        """The comparator's input offset in one fixed-seed sample.
 
         The offset bench's residual is the line's rise over the stored level at which decisions turn high,
         so the input offset that the comparator adds to the line is its negative.
         """
-        found = []
-        for seed in seeds:
-            header = with_mismatch(self.corner.header, seed)
-            found.append(-need(self.run(f"offset_{seed}", "offset.sp", header)[1], "residual_mv", "offset"))
-        return spread(found)
+        header = with_mismatch(self.corner.header, seed)
+        return -need(self.run(f"offset_{seed}", "offset.sp", header)[1], "residual_mv", "offset")
+
+
+def together(calls):
+    """Results of (function, argument, ...) tuples, run side by side, in the order given."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(*call) for call in calls]
+        return [future.result() for future in futures]

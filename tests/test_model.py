@@ -7,7 +7,7 @@ import pytest
 
 from model import column
 from model.blocks import BlockError, Corner, expand, figures, with_mismatch
-from model.runs import DACS, droop_rate, line_tables, spread, unit_capacitors
+from model.runs import DACS, droop_rate, line_tables, spread, together, unit_capacitors
 
 LEVELS = (-700.0, -350.0, 0.0, 350.0)
 NOMINAL = column.Parameters(
@@ -258,3 +258,21 @@ def test_agreement_without_a_reading_fails():
 
     with pytest.raises(BlockError):
         error_counts(NOMINAL, 5, {"stored_mv": 0.5, "shared_mv": 4.5, "share_delay_ns": 11.0})
+
+
+def test_block_runs_side_by_side_keep_their_order():
+    import time
+
+    def late(value, delay):
+        time.sleep(delay)
+        return value
+
+    assert together([(late, "first", 0.2), (late, "second", 0.0), (late, "third", 0.1)]) == ["first", "second", "third"]
+
+
+def test_a_failed_block_run_fails_the_rest():
+    def fails():
+        raise BlockError("offset_3 failed")
+
+    with pytest.raises(BlockError, match="offset_3"):
+        together([(abs, -1), (fails,)])
