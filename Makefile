@@ -53,7 +53,7 @@ flow:
 
 # longer sweeps outside CI, recorded in doc/sweeps.rst
 every-count: rtl gds
-	$(SIGNOFF) sim benches/sweeps.toml every_count --corner ss_cold,sf_cold -j $(JOBS) --out build/sweeps/every_count
+	$(SIGNOFF) sim benches/sweeps.toml every_count --corner ss_cold,sf_cold,ss_cold_cap_low -j $(JOBS) --out build/sweeps/every_count
 
 mismatch-sweep: rtl gds
 	$(SIGNOFF) sim benches/sweeps.toml pattern_samples --corner ss_cold -j $(JOBS) --out build/sweeps/mismatch

@@ -7,7 +7,8 @@
 .param period={1u/clock_mhz} edge=100p t0=2n
 
 * supplies
-* the analog blocks and row drivers have their own source, whose charge is the conversion energy
+* the analog blocks, the row drivers and the kit buffers that drive them have their own source, whose charge
+* is the conversion energy
 vanalog vdd_analog 0 {vdd}
 vdigital vdd_digital 0 {vdd}
 

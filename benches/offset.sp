@@ -3,8 +3,13 @@ comparator offset after storage, found by a successive-approximation input searc
 
 .param period=6.25n
 .param store_end={4*period}
-.param first_strobe={store_end + period/2}
-.param stair_start={store_end + 0.5n}
+* The stored difference is read one period after STORE falls, which is 0.1 ns after store_end, and decisions
+* are enabled two cycles after it as in the column, so that the storage gates' injection and feedthrough count
+* in the residual.
+.param stored_time={store_end + 0.1n + period}
+.param enable_start={store_end + 2*period}
+.param first_strobe={enable_start + period/2}
+.param stair_start={enable_start + 0.5n}
 * one line step is about 90 uV, near 55 times smaller than the source step
 .param stair_step=5.5m
 * search steps: the first strobe clears the latch, the next one sees level 0, and each decision moves the
@@ -16,7 +21,7 @@ comparator offset after storage, found by a successive-approximation input searc
 .csparam vdd_level={vdd}
 .csparam decisions={search_updates + 1}
 .csparam period={period}
-.csparam store_end={store_end}
+.csparam stored_time={stored_time}
 .csparam first_strobe={first_strobe}
 .csparam stair_start={stair_start}
 .csparam stop_time={stair_start + (search_updates + 2) * period + 0.2n}
@@ -31,10 +36,10 @@ rstore storesource store 500
 vstoreb storebsource 0 pulse({vdd} 0 -1n 100p 100p {store_end + 0.95n} 1)
 rstoreb storebsource storeb 500
 
-* clock from the end of storage, decisions enabled with it
+* clock from the end of storage, decisions enabled two cycles later
 vclock clocksource 0 pulse(0 {vdd} {store_end} 100p 100p {period/2 - 100p} {period})
 rclock clocksource clock 500
-venable enablesource 0 pwl(0 0 {store_end} 0 {store_end + 100p} {vdd})
+venable enablesource 0 pwl(0 0 {enable_start} 0 {enable_start + 100p} {vdd})
 renable enablesource enable 500
 
 * device under test
@@ -96,7 +101,7 @@ let difference = v(line) - v(ref)
 let decision = v(cmp)
 linearize difference decision
 let step = time[1] - time[0]
-let stored_index = floor((store_end - 0.1n) / step + 0.5)
+let stored_index = floor(stored_time / step + 0.5)
 let stored = difference[stored_index]
 
 * lowest level read high and highest read low

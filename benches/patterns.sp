@@ -29,14 +29,21 @@ rd d_source d 200
 set wr_singlescale
 set wr_vecnames
 tran 100p $&stop_time 0 $&max_step
-* lowest bottom plate of two zero-weight rows during the search, judged for patterns 1, 2 and 6
+* lowest and highest bottom plate of two zero-weight rows during the search, judged for patterns 1, 2 and 6
 meas tran bottom1 min v(xcolumn.xarray.xcell1_bot) from=$&search_start to=$&search_end
 meas tran bottom62 min v(xcolumn.xarray.xcell62_bot) from=$&search_start to=$&search_end
+meas tran top1 max v(xcolumn.xarray.xcell1_bot) from=$&search_start to=$&search_end
+meas tran top62 max v(xcolumn.xarray.xcell62_bot) from=$&search_start to=$&search_end
 let lowest = bottom1*1000
 if bottom62 lt bottom1
   let lowest = bottom62*1000
 end
+let highest = top1*1000
+if top62 gt top1
+  let highest = top62*1000
+end
 echo "lowest_bottom_mv = $&lowest"
+echo "highest_bottom_mv = $&highest"
 wrdata codes.txt v(clk) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(store_l)
 wrdata line.txt v(clk) v(store_l) v(xcolumn.line) v(xcolumn.ref) v(cmp_l)
 .endc

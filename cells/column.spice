@@ -10,28 +10,31 @@
 + WSEL48 WSEL49 WSEL50 WSEL51 WSEL52 WSEL53 WSEL54 WSEL55 WSEL56 WSEL57 WSEL58 WSEL59 WSEL60 WSEL61 WSEL62 WSEL63
 
 * sequencer outputs to the analog blocks
-* kit cells on VDDD, so that the energy of the analog supply VDD leaves them out
-xstore STORE_L VSS VSS VDDD VDDD store sky130_fd_sc_hd__buf_2
-xstoreb store VSS VSS VDDD VDDD storeb sky130_fd_sc_hd__inv_2
-* EN and the write enable fan out to 64 row drivers along the column
-xenable EN_L VSS VSS VDDD VDDD en sky130_fd_sc_hd__buf_4
+* These kit cells are on VDD, so that the conversion energy, the charge of VDD, counts them. Only the write
+* path is on VDDD.
+xstore STORE_L VSS VSS VDD VDD store sky130_fd_sc_hd__buf_2
+xstoreb store VSS VSS VDD VDD storeb sky130_fd_sc_hd__inv_2
+* EN fans out to 64 row drivers along the column
+xenable EN_L VSS VSS VDD VDD en sky130_fd_sc_hd__buf_4
+xhalf HALF_L VSS VSS VDD VDD halfb sky130_fd_sc_hd__inv_1
+* the 64 and 32 groups have the widest plate inverters
+xdac6 DAC6_L VSS VSS VDD VDD db6 sky130_fd_sc_hd__inv_4
+xdac5 DAC5_L VSS VSS VDD VDD db5 sky130_fd_sc_hd__inv_4
+xdac4 DAC4_L VSS VSS VDD VDD db4 sky130_fd_sc_hd__inv_2
+xdac3 DAC3_L VSS VSS VDD VDD db3 sky130_fd_sc_hd__inv_2
+xdac2 DAC2_L VSS VSS VDD VDD db2 sky130_fd_sc_hd__inv_2
+xdac1 DAC1_L VSS VSS VDD VDD db1 sky130_fd_sc_hd__inv_2
+xdac0 DAC0_L VSS VSS VDD VDD db0 sky130_fd_sc_hd__inv_2
+
+* decision enable
+xstrobe_enable STROBE_EN_L VSS VSS VDD VDD strobe_en sky130_fd_sc_hd__buf_1
+xdecision cmp VSS VSS VDD VDD CMP_L sky130_fd_sc_hd__buf_2
+
+* write path on VDDD
 * a write needs WE and the sequencer's window, gated once for the rows and the bit line drivers
 xwrite_enable WE WIN_L VSS VSS VDDD VDDD write sky130_fd_sc_hd__and2_4
 * the write driver's data gates are about 75 fF
 xdata D VSS VSS VDDD VDDD data sky130_fd_sc_hd__buf_4
-xhalf HALF_L VSS VSS VDDD VDDD halfb sky130_fd_sc_hd__inv_1
-* the 64 and 32 groups have the widest plate inverters
-xdac6 DAC6_L VSS VSS VDDD VDDD db6 sky130_fd_sc_hd__inv_4
-xdac5 DAC5_L VSS VSS VDDD VDDD db5 sky130_fd_sc_hd__inv_4
-xdac4 DAC4_L VSS VSS VDDD VDDD db4 sky130_fd_sc_hd__inv_2
-xdac3 DAC3_L VSS VSS VDDD VDDD db3 sky130_fd_sc_hd__inv_2
-xdac2 DAC2_L VSS VSS VDDD VDDD db2 sky130_fd_sc_hd__inv_2
-xdac1 DAC1_L VSS VSS VDDD VDDD db1 sky130_fd_sc_hd__inv_2
-xdac0 DAC0_L VSS VSS VDDD VDDD db0 sky130_fd_sc_hd__inv_2
-
-* decision enable
-xstrobe_enable STROBE_EN_L VSS VSS VDDD VDDD strobe_en sky130_fd_sc_hd__buf_1
-xdecision cmp VSS VSS VDDD VDDD CMP_L sky130_fd_sc_hd__buf_2
 
 * row drivers
 xrow0 X0 en WSEL0 write in0 inb0 wl0 VDD VSS row_driver

@@ -7,11 +7,14 @@ array's extracted netlist, and their results are recorded here, failures too.
 Every count
 -----------
 
-``make every-count`` converts every count from 0 to 64 back to back on the whole column at ss_cold and
-sf_cold with a 160 MHz clock. Each corner takes five runs of thirteen consecutive counts
+``make every-count`` converts every count from 0 to 64 back to back on the whole column at ss_cold,
+sf_cold and ss_cold_cap_low with a 160 MHz clock. Each corner takes five runs of thirteen consecutive counts
 (``benches/every_count.sp``, configuration ``benches/sweeps.toml``), which go side by side. Every run writes
 all weights to 1 during the storage after reset, then drives, for a count N, the rows whose index times 27
 modulo 64 is below N, so the driven rows are spread over the column.
+
+ss_cold_cap_low is the slow corner with small capacitors (ss, 1.62 V, -40 °C, res high, cap low), where
+the line step is smallest. It joined the sweep after the runs below and has not been run yet.
 
 Every code was read as its count, at both corners.
 

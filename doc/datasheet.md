@@ -54,7 +54,7 @@ the code is 32.
 
 | port | direction | function |
 |---|---|---|
-| VDD, VDDD, VSS | supply | 1.62 to 1.98 V; VDD feeds the analog blocks and row drivers, VDDD the kit buffers and the write driver |
+| VDD, VDDD, VSS | supply | 1.62 to 1.98 V; VDD feeds the analog blocks, the row drivers and the kit buffers that drive them, and VDDD feeds the write enable gate, the data buffer and the write driver |
 | CLK | in | 160 MHz clock, 16 cycles a conversion |
 | RST_N | in | asynchronous reset, low active, released through two flops |
 | X[63:0] | in | row inputs, stable from cycle 4 to cycle 14 of each conversion |
