@@ -5,11 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.make_stimulus import EVERY_COUNT_CHUNK, ROWS, first_weights, hard_counts, pattern_counts
+from benches.make_stimulus import (EVERY_COUNT_CHUNK, ROWS, SUPPLY_EDGE_NS, SUPPLY_STEP_MV, SUPPLY_STEPS, first_weights,
+                                   hard_counts, pattern_counts, supply_step_periods)
 
 CYCLES_PER_CONVERSION = 16
 VALID_TO_START_CYCLES = 14
 CODE_BITS = 7
+# a step of the analog supply is read within this of its plan, and so is the sum of all its moves
+SUPPLY_TOLERANCE_MV = 1
 
 
 class MeasureError(Exception):
@@ -101,6 +104,31 @@ def falling_edges_within(table, name, vdd, window):
     return int(np.sum((falls > window[0]) & (falls < window[1])))
 
 
+def supply_steps(table, vdd, planned):
+    """Each planned step of the analog supply in mV, read across the CLK rise that starts it. planned holds
+    (CLK rise counted from 0, sign) pairs; a step that is missing, of the wrong size or sign, or an extra move
+    of the supply fails the run."""
+    if "v(vdd_analog)" not in table:
+        raise MeasureError("the run recorded no analog supply")
+    time, supply = table["time"], table["v(vdd_analog)"]
+    clock = rising_edges(time, table["v(clk)"], vdd / 2)
+    edge = SUPPLY_EDGE_NS * 1e-9
+    steps = []
+    for start, sign in planned:
+        if start >= len(clock) or clock[start] + 2 * edge > time[-1]:
+            raise MeasureError(f"the run ends before the supply step at CLK rise {start}")
+        before = np.interp(clock[start] - edge, time, supply)
+        after = np.interp(clock[start] + 2 * edge, time, supply)
+        step = 1000 * (after - before)
+        if abs(step - sign * SUPPLY_STEP_MV) > SUPPLY_TOLERANCE_MV:
+            raise MeasureError(f"the analog supply moved {step:.2f} mV at CLK rise {start}, not {sign * SUPPLY_STEP_MV} mV")
+        steps.append(step)
+    moved = 1000 * float(np.sum(np.abs(np.diff(supply))))
+    if abs(moved - SUPPLY_STEP_MV * len(planned)) > SUPPLY_TOLERANCE_MV:
+        raise MeasureError(f"the analog supply moved {moved:.2f} mV in all, not {SUPPLY_STEP_MV * len(planned)} mV")
+    return steps
+
+
 def whole_parameter(deck, name, stop):
     """The whole number that signoff set last for name in the run's deck, from 0 to stop - 1; the last .param wins."""
     found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$", Path(deck).read_text())
@@ -132,6 +160,8 @@ def expected_codes(bench, folder, root):
         return [0, 32]
     if bench == "hard_counts":
         return hard_counts()
+    if bench == "supply_step":
+        return [count for count, _ in SUPPLY_STEPS]
     if bench == "every_count":
         first = whole_parameter(folder / "run.sp", "first", ROWS + 1)
         return list(range(first, min(first + EVERY_COUNT_CHUNK, ROWS + 1)))
@@ -152,6 +182,10 @@ def main(argv):
     if bench == "patterns":
         for name, code in zip(("first_code", "pattern_code"), codes):
             print(f"{name} = {code}")
+    if bench == "supply_step":
+        steps = supply_steps(table, vdd, supply_step_periods())
+        print("analog supply steps read: " + " ".join(f"{step:+.2f}" for step in steps) + " mV")
+        print(f"supply_steps = {len(steps)}")
     print(f"errors = {count_errors(codes, expected)}")
     if bench == "random":
         window = conversion_window(table, vdd, rises)

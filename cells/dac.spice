@@ -180,149 +180,152 @@ cline_wire LINE VSS 40f
 cref_wire REF VSS 40f
 
 * reference capacitor
-* 214 units with the wiring estimate above match the line's 191.5 units and its parasitic
-* (mostly the preamplifier gate, the strap and the extracted array wiring) at the reset level, so the two
-* storage gates see equal loads. Recount it whenever the line's parasitic changes.
-xref0 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref1 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref2 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref3 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref4 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref5 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref6 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref7 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref8 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref9 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref10 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref11 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref12 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref13 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref14 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref15 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref16 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref17 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref18 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref19 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref20 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref21 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref22 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref23 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref24 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref25 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref26 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref27 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref28 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref29 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref30 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref31 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref32 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref33 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref34 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref35 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref36 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref37 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref38 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref39 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref40 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref41 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref42 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref43 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref44 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref45 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref46 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref47 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref48 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref49 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref50 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref51 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref52 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref53 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref54 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref55 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref56 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref57 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref58 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref59 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref60 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref61 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref62 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref63 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref64 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref65 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref66 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref67 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref68 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref69 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref70 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref71 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref72 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref73 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref74 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref75 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref76 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref77 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref78 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref79 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref80 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref81 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref82 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref83 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref84 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref85 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref86 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref87 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref88 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref89 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref90 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref91 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref92 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref93 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref94 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref95 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref96 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref97 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref98 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref99 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref100 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref101 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref102 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref103 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref104 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref105 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref106 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref107 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref108 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref109 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref110 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref111 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref112 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref113 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref114 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref115 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref116 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref117 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref118 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref119 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref120 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref121 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref122 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref123 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref124 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref125 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref126 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref127 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref128 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref129 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref130 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref131 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref132 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref133 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref134 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref135 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref136 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref137 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref138 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref139 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* 214 units with the wiring estimate above. 140 sit on VDD and 74 on VSS, so that a supply step after storage
+* moves REF as far as the line (design review R17). Near balance the line's plates at VDD, 127 units with
+* their strap and wiring, hold 61 % of the line. The preamplifier input loads REF as much as the line, so REF
+* holds about 6 % more than the line and 61 % of it is 140 units at every cap corner. With 132 units on VDD
+* supply_sensitivity read 0.0045 count per mV at tt, and with 140 under 0.001. Recount whenever the line's
+* parasitic changes.
+xref0 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref1 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref2 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref3 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref4 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref5 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref6 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref7 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref8 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref9 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref10 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref11 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref12 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref13 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref14 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref15 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref16 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref17 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref18 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref19 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref20 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref21 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref22 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref23 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref24 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref25 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref26 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref27 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref28 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref29 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref30 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref31 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref32 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref33 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref34 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref35 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref36 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref37 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref38 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref39 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref40 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref41 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref42 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref43 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref44 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref45 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref46 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref47 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref48 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref49 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref50 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref51 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref52 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref53 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref54 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref55 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref56 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref57 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref58 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref59 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref60 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref61 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref62 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref63 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref64 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref65 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref66 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref67 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref68 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref69 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref70 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref71 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref72 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref73 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref74 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref75 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref76 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref77 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref78 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref79 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref80 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref81 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref82 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref83 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref84 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref85 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref86 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref87 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref88 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref89 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref90 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref91 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref92 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref93 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref94 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref95 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref96 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref97 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref98 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref99 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref100 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref101 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref102 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref103 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref104 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref105 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref106 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref107 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref108 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref109 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref110 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref111 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref112 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref113 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref114 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref115 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref116 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref117 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref118 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref119 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref120 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref121 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref122 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref123 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref124 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref125 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref126 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref127 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref128 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref129 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref130 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref131 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref132 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref133 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref134 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref135 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref136 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref137 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref138 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref139 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref140 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref141 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref142 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2

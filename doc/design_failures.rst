@@ -216,3 +216,22 @@ registers, removing the output buffers, sink clustering, and registers without r
 were each run through the flow (README, sequencer and its flow). A kit timing run of one clock buffer and
 reset registers alone gives 1.40 ns and 0.42 ns, so the limit is not met with asynchronously reset
 registers, and the three flow rows stand unmet in ``signoff/pending``.
+
+Reference on VSS under a supply step
+------------------------------------
+
+All 214 units of REF sat on VSS. After storage, once the trials have left a small residue, the line's
+plates at VDD carry about 127 units and their strap, 61 % of the line, so an analog supply step between
+storage and a decision moved LINE by about 0.6 times the step while REF stood still (design review R17). The
+``supply_step`` run at ss_cold converts 47, 32, 23 and 40 back to back, with a 30 mV step of the analog
+supply up and then down just before each count's half-count trial. It read 49, 30, 25 and 38, four wrong
+codes. ``supply_sensitivity`` at ss_cold read 0.079 count per mV, a shift of 17.9 mV of LINE - REF for the
+30 mV step against 7.57 mV a count.
+
+140 of REF's units now sit on VDD and 74 on VSS. REF holds about 6 % more than the line, because the
+preamplifier input loads both, so the line's share of 61 % is 140 of REF's units and not the 127 units
+plus strap that the line itself carries. The same ``supply_step`` run reads 47, 32, 23 and 40, and
+``supply_sensitivity`` reads 0.00068 count per mV at ss_cold and 0.00037 to 0.00068 count per mV over the
+five corners. Both are ``signoff sim`` runs with the array extracted. With the fix, the hard counts at
+ss_cold and 176 MHz read no wrong code, ``droop`` at ff_hot reads 0.027 count, and the storage loop's phase
+margin at ss_cold reads 94°.

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import codes
+from benches import codes, make_stimulus
 
 VDD = 1.8
 PERIOD = 6.25e-9
@@ -14,8 +14,9 @@ def square(time, starts, width):
     return level
 
 
-def write_run(path, values, start=20e-9, supply_ma=1.0, store_falls=None):
-    """A run of len(values) conversions: CLK, VALID in phase 14, CODE from that edge on, a constant supply current."""
+def write_run(path, values, start=20e-9, supply_ma=1.0, store_falls=None, supply=None):
+    """A run of len(values) conversions: CLK, VALID in phase 14, CODE from that edge on, a constant supply current,
+    and the analog supply from supply(time) if given."""
     conversions = len(values)
     time = np.arange(0, start + (16 * conversions + 4) * PERIOD, 10e-12)
     clock = square(time, np.arange(0, time[-1], PERIOD), PERIOD / 2)
@@ -33,6 +34,8 @@ def write_run(path, values, start=20e-9, supply_ma=1.0, store_falls=None):
     current = np.full_like(time, -supply_ma * 1e-3)
     columns = {"time": time, "v(clk)": clock, "v(valid)": valid, "v(store_l)": store, "i(vanalog)": current}
     columns |= {f"v(code{bit})": bits[bit] for bit in range(7)}
+    if supply is not None:
+        columns["v(vdd_analog)"] = supply(time)
     names = list(columns)
     table = np.column_stack([columns[name] for name in names])
     np.savetxt(path, table, header=" ".join(names), comments=" ")
@@ -165,3 +168,81 @@ def test_every_count_without_a_valid_first_fails(tmp_path, text):
 
 def test_hard_counts_expected_in_order(tmp_path):
     assert codes.expected_codes("hard_counts", tmp_path, tmp_path)[:2] == [32, 16]
+
+
+def stepped_supply(steps, first_rise=0.0, step_mv=30.0):
+    """VDD with a 1 ns ramp of step_mv times sign from each (CLK rise, sign), the rises PERIOD apart from first_rise."""
+    def supply(time):
+        level = np.full_like(time, VDD)
+        for rise, sign in steps:
+            start = first_rise + rise * PERIOD
+            level += sign * step_mv * 1e-3 * np.clip((time - start) / 1e-9, 0, 1)
+        return level
+    return supply
+
+
+def supply_table(steps, step_mv=30.0, rises=12):
+    """CLK low until 2 ns and then PERIOD apart, and the analog supply stepped at the given rises."""
+    time = np.arange(0, 2e-9 + rises * PERIOD, 10e-12)
+    clock = square(time, 2e-9 + np.arange(rises) * PERIOD, PERIOD / 2)
+    return {"time": time, "v(clk)": clock, "v(vdd_analog)": stepped_supply(steps, 2e-9, step_mv)(time)}
+
+
+def test_supply_steps_known_answer():
+    steps = codes.supply_steps(supply_table([(3, 1), (8, -1)]), VDD, [(3, 1), (8, -1)])
+    assert steps == pytest.approx([30.0, -30.0], abs=0.01)
+
+
+def test_supply_step_of_the_wrong_sign_fails():
+    with pytest.raises(codes.MeasureError):
+        codes.supply_steps(supply_table([(3, 1), (8, -1)]), VDD, [(3, -1), (8, 1)])
+
+
+def test_supply_step_of_half_the_size_fails():
+    with pytest.raises(codes.MeasureError):
+        codes.supply_steps(supply_table([(3, 1), (8, -1)], step_mv=15.0), VDD, [(3, 1), (8, -1)])
+
+
+def test_supply_step_a_cycle_late_fails():
+    with pytest.raises(codes.MeasureError):
+        codes.supply_steps(supply_table([(4, 1), (8, -1)]), VDD, [(3, 1), (8, -1)])
+
+
+def test_supply_moving_outside_its_plan_fails():
+    with pytest.raises(codes.MeasureError):
+        codes.supply_steps(supply_table([(3, 1), (5, -1), (6, 1), (8, -1)]), VDD, [(3, 1), (8, -1)])
+
+
+def test_supply_step_after_the_run_ends_fails():
+    with pytest.raises(codes.MeasureError):
+        codes.supply_steps(supply_table([(3, 1)], rises=12), VDD, [(3, 1), (11, -1)])
+
+
+def test_run_without_the_supply_fails():
+    table = supply_table([(3, 1)])
+    del table["v(vdd_analog)"]
+    with pytest.raises(codes.MeasureError):
+        codes.supply_steps(table, VDD, [(3, 1)])
+
+
+def test_supply_step_codes_expected_in_order(tmp_path):
+    assert codes.expected_codes("supply_step", tmp_path, tmp_path) == [47, 32, 23, 40]
+
+
+def test_main_reads_supply_steps_and_errors(tmp_path, monkeypatch, capsys):
+    # write_run's clock is high at time 0, so its first rise that counts is one period in
+    supply = stepped_supply(make_stimulus.supply_step_periods(), first_rise=PERIOD)
+    write_run(tmp_path / "codes.txt", [47, 32, 23, 41], start=40e-9, supply=supply)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    codes.main(["codes", "supply_step"])
+    out = capsys.readouterr().out
+    assert "supply_steps = 4" in out and "errors = 1" in out
+
+
+def test_main_fails_when_the_supply_stands_still(tmp_path, monkeypatch):
+    write_run(tmp_path / "codes.txt", [47, 32, 23, 40], start=40e-9, supply=stepped_supply([]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(codes.MeasureError):
+        codes.main(["codes", "supply_step"])

@@ -69,3 +69,44 @@ def test_committed_count_stimulus_is_current():
     for name, text in (("hard_rows.inc", make_stimulus.hard_rows()), ("every_count_rows.inc", make_stimulus.every_count_rows()),
                        ("agreement_rows.inc", make_stimulus.agreement_rows())):
         assert (make_stimulus.HERE / name).read_text() == text
+
+
+def test_half_count_trial_of_the_worked_cases():
+    # 32 is left half a count by its second trial, 40 by its fourth, 63 and 64 by the first
+    assert [make_stimulus.half_count_trial(count) for count in (32, 40, 47, 23, 63, 64)] == [1, 3, 2, 3, 0, 0]
+
+
+def test_trial_phase_follows_the_schedule():
+    # the 64 group falls in phase 5 and is strobed in phase 6; bit 0's trial comes in phase 12
+    assert [make_stimulus.trial_phase(index) for index in range(7)] == [5, 7, 8, 9, 10, 11, 12]
+
+
+def test_each_supply_step_pushes_its_half_count_toward_the_wrong_decision():
+    counts = [count for count, _ in make_stimulus.SUPPLY_STEPS]
+    assert {32, 40}.issubset(counts)
+    for count, sign in make_stimulus.SUPPLY_STEPS:
+        residues = make_stimulus.trial_residues(count)
+        assert residues[make_stimulus.half_count_trial(count)] == -0.5 * sign
+
+
+def test_supply_steps_alternate_and_stay_above_the_corner_supply():
+    signs = [sign for _, sign in make_stimulus.SUPPLY_STEPS]
+    assert signs == [1, -1, 1, -1]
+    levels = np.cumsum(signs) * make_stimulus.SUPPLY_STEP_MV
+    assert levels.min() == 0 and levels.max() == make_stimulus.SUPPLY_STEP_MV
+
+
+def test_supply_step_periods_known_answer():
+    # 47 at its third trial (phase 8), 32 at its second (phase 7), 23 and 40 at their fourth (phase 9)
+    assert make_stimulus.supply_step_periods() == [(21, 1), (36, -1), (54, 1), (70, -1)]
+
+
+def test_supply_plan_rises_then_returns():
+    plan = make_stimulus.supply_plan()
+    assert plan.startswith("vsupply_plan supply_plan 0 pwl(0 {vdd} {t0+21*period} {vdd+0} {t0+21*period+1n} {vdd+0.03} ")
+    assert plan.endswith("{t0+70*period} {vdd+0.03} {t0+70*period+1n} {vdd+0})")
+
+
+def test_committed_supply_step_stimulus_is_current():
+    assert (make_stimulus.HERE / "supply_step_rows.inc").read_text() == make_stimulus.supply_step_rows()
+    assert make_stimulus.supply_step_rows().count("vx") == make_stimulus.ROWS

@@ -161,8 +161,13 @@ The sign-off model library gives cap_mim_m3_1 a mismatch of 0.47 %·µm over the
 the kit's older model file 2.8 %·µm. Every simulation uses the sign-off library. Under the older figure the
 model's yield at ss_cold is 98.9 % in the same `model` run, under the 99 % that the specification asks for (design review R10).
 
-REF's capacitor sits on VSS in full, so a supply step between storage and a decision moves LINE - REF by
-about 0.08 count per mV at ss_cold (design review R17). No bench steps the supply yet.
+140 of REF's 214 units sit on VDD and the rest on VSS, the same share of REF as the line's plates at VDD
+hold of the line near balance, so that an analog supply step after storage moves LINE and REF together
+(design review R17). The `supply_sensitivity` bench reads the shift of LINE - REF half a count from balance
+for a 30 mV step: 0.00037 to 0.00068 count per mV over the five corners, against 0.079 at ss_cold with REF
+on VSS in full. The `supply_step` bench converts 47, 32, 23 and 40 on the whole column at ss_cold with a
+30 mV step up and then down just before each count's half-count trial, and reads every code. Both are
+`signoff sim` runs with the array extracted.
 
 The line step at ss_cold is judged on LINE alone. REF follows the line through the preamplifier pair by
 about 3 % near balance, so the comparator sees 7.57 mV a count where the line moves 7.82 mV (the same
