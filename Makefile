@@ -69,8 +69,8 @@ crossed: gds
 	done; exit $$status
 
 # doc/conversion.png, doc/model_codes.png and doc/offset.png, committed, from runs under build/plots
-# The pattern run judges zero_weight_bottom on pattern 3, whose plates of weight 1 the row leaves out, so its
-# exit status is ignored; doc/plots.py fails on a missing waveform.
+# The pattern run judges zero_weight_bottom and zero_weight_top on pattern 3, whose plates of weight 1 the rows
+# leave out, so its exit status is ignored; doc/plots.py fails on a missing waveform.
 plots: rtl gds
 	-$(SIGNOFF) sim signoff/dulmac.toml patterns --corner ss_cold --at pattern=3 --at clock_mhz=160 --samples 0 \
 		--out build/plots/patterns

@@ -41,8 +41,10 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - With REF much smaller than the line, the common and differential modes of the storage loop mix, and
        the stored difference settles with an 18 ns time constant, so four cycles leave 3 % of a starting error.
      - minor
-     - REF's capacitor equals the line's total capacitance. The common mode itself still settles passively
-       (the mirrored tail gives it no feedback), but it no longer reaches the stored difference.
+     - REF's capacitor about equals the line's total capacitance. It holds about 6 % more, since its units
+       were matched to the line's parasitic with the preamplifier gate in it and the gate loads REF as well.
+       The common mode itself still settles passively (the mirrored tail gives it no feedback), but it no
+       longer reaches the stored difference.
      - ``storage`` prints the stored difference after 4 and 16 cycles at 160 and 320 MHz (row
        ``storage_common_mode``).
    * - R5
@@ -158,3 +160,46 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - ``hard_counts`` at ss_cold and sf_cold (row ``hard_codes``) and at 176 MHz at ss_cold (row
        ``hard_codes_margin``); every count from 0 to 64 at ss_cold and sf_cold by ``make every-count``,
        recorded in ``doc/sweeps.rst``.
+   * - R17
+     - All of REF sits on VSS, while near balance the line's plates at VDD hold 61 % of the line. An analog
+       supply step between storage and a decision moves LINE by about 0.6 times the step and REF not at all.
+       At ss_cold a 30 mV step just before the trial that leaves half a count turns 47, 32, 23 and 40 into
+       49, 30, 25 and 38.
+     - serious
+     - 140 of REF's 214 units sit on VDD, the line's share of VDD-tied capacitance at balance taken of REF,
+       which holds about 6 % more than the line (``doc/design_failures.rst``).
+     - ``supply_step`` at ss_cold converts those four counts with 30 mV steps up and down (row
+       ``supply_step_codes``). ``supply_sensitivity`` prints the shift of LINE - REF per mV of supply step
+       half a count from balance at every corner (row ``supply_sensitivity``, at most 0.005 count per mV).
+   * - R18
+     - The locked ss_cold pairs slow transistors with cap high, where the unit is largest against the line's
+       fixed parasitic. With cap low the step was 7.16 mV on the schematics and no row ran there.
+     - serious
+     - A corner of the project's own in ``signoff/dulmac.toml``, ``ss_cold_cap_low`` (ss, 1.62 V, -40 °C,
+       res high, cap low). Every row without a corners key runs there too, the pattern set among them.
+     - ``step`` at ss_cold_cap_low (row ``line_step_cap_low``, at least 7 mV), ``exact_codes`` and the
+       other rows without a corners key, and ``make every-count``, recorded in ``doc/sweeps.rst``.
+   * - R19
+     - ``cmp_setup_ns`` was 0.15 ns, under the kit register's own setup, and left out the CMP buffer and the
+       sequencer's gates ahead of the register.
+     - minor
+     - ``cmp_setup_ns`` is 0.8 times the corner's clock-to-Q, 0.56 ns at ss_cold, from the routed
+       sequencer's CMP path in the ``flow`` bench (0.42 to 0.50 ns at the slow corner).
+     - ``hard_counts`` at ss_cold and sf_cold (row ``hard_codes``) and at 176 MHz (row
+       ``hard_codes_margin``) with that setup.
+   * - R20
+     - The conversion energy integrated VDD alone, while the buffers that drive EN into the 64 row drivers,
+       the DAC plate inverters, HALF and the storage gates sat on VDDD.
+     - minor
+     - Those buffers, the strobe enable and the CMP buffer are on VDD. Only the write enable gate, the data
+       buffer and the write driver stay on VDDD.
+     - ``random`` at tt (row ``energy``).
+   * - R21
+     - ``offset`` read the stored difference 0.1 ns before the storage gates opened, so their injection and
+       feedthrough mismatch lay outside the residual. ``zero_weight_bottom`` judged the lowest plate alone,
+       so a plate that rises was never judged.
+     - minor
+     - ``offset`` reads the stored difference one period after STORE falls and enables decisions two cycles
+       after it, as the sequencer does. ``patterns`` prints the highest bottom plate too.
+     - ``offset`` (row ``comparator_offset``) and ``patterns`` for patterns 1, 2 and 6 (rows
+       ``zero_weight_bottom`` and ``zero_weight_top``).
