@@ -14,30 +14,35 @@ all weights to 1 during the storage after reset, then drives, for a count N, the
 modulo 64 is below N, so the driven rows are spread over the column.
 
 ss_cold_cap_low is the slow corner with small capacitors (ss, 1.62 V, -40 °C, res high, cap low), where
-the line step is smallest. It joined the sweep after the runs below and has not been run yet.
+the line step is smallest.
 
-Every code was read as its count, at both corners.
+Every code was read as its count, at all three corners.
 
-========= ========== ============ ===========
-corner    counts     codes read   wrong codes
-========= ========== ============ ===========
-ss_cold   0 to 12    0 to 12      0
-ss_cold   13 to 25   13 to 25     0
-ss_cold   26 to 38   26 to 38     0
-ss_cold   39 to 51   39 to 51     0
-ss_cold   52 to 64   52 to 64     0
-sf_cold   0 to 12    0 to 12      0
-sf_cold   13 to 25   13 to 25     0
-sf_cold   26 to 38   26 to 38     0
-sf_cold   39 to 51   39 to 51     0
-sf_cold   52 to 64   52 to 64     0
-========= ========== ============ ===========
+=============== ========== ============ ===========
+corner          counts     codes read   wrong codes
+=============== ========== ============ ===========
+ss_cold         0 to 12    0 to 12      0
+ss_cold         13 to 25   13 to 25     0
+ss_cold         26 to 38   26 to 38     0
+ss_cold         39 to 51   39 to 51     0
+ss_cold         52 to 64   52 to 64     0
+sf_cold         0 to 12    0 to 12      0
+sf_cold         13 to 25   13 to 25     0
+sf_cold         26 to 38   26 to 38     0
+sf_cold         39 to 51   39 to 51     0
+sf_cold         52 to 64   52 to 64     0
+ss_cold_cap_low 0 to 12    0 to 12      0
+ss_cold_cap_low 13 to 25   13 to 25     0
+ss_cold_cap_low 26 to 38   26 to 38     0
+ss_cold_cap_low 39 to 51   39 to 51     0
+ss_cold_cap_low 52 to 64   52 to 64     0
+=============== ========== ============ ===========
 
-These runs were made at commit 92ee41e, with the array extracted, the sequencer's reset synchroniser, the
-first write two periods later than before it, and ``cmp_setup_ns`` from the routed CMP path (0.56 ns at
-both corners). The same sweep read every count right at both corners twice before: on the extracted array
-with ``cmp_setup_ns`` at 0.15 ns, and on the schematics with estimated wire loads before the array was
-drawn.
+These runs were made at commit 97699db, with 140 of REF's units on VDD, the column's control buffers on the
+analog supply, the array extracted and ``cmp_setup_ns`` from the routed CMP path (0.56 ns at the three
+corners). The same sweep read every count right at ss_cold and sf_cold three times before: at commit 92ee41e
+with REF on VSS in full, on the extracted array with ``cmp_setup_ns`` at 0.15 ns, and on the schematics with
+estimated wire loads before the array was drawn.
 
 Mismatch
 --------
@@ -63,5 +68,5 @@ pattern count runs       wrong codes
 An earlier run of the same sweep on the schematics with estimated wire loads, with the earlier dlygate4sd1
 strobe gate and once more without mismatch, also read every code right in all 77 runs.
 
-This sweep was last run before the reset synchroniser, the later first write and ``cmp_setup_ns`` from the
-routed CMP path (0.15 ns then, 0.56 ns at ss_cold now), and has not been run since.
+This sweep was last run before the reset synchroniser, the later first write, ``cmp_setup_ns`` from the
+routed CMP path (0.15 ns then, 0.56 ns at ss_cold now) and REF on both supplies, and has not been run since.

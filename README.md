@@ -11,7 +11,7 @@ measured, and the line's total capacitance sets the step size but not the code.
  X[63:0] ──► row drivers ──IN/INB──► 64 bit cells ──Cu each──┐
  WSEL, WE, D ─► word-line and bit-line drivers ─► WL, BL, BLB │
                                                              LINE ──► preamp ─► StrongARM ─► SR latch ─► CMP
-                            DAC 64,32,16,8,4,2,1 Cu ─────────┤   ▲  (REF, about 220 Cu, on its other input)
+                            DAC 64,32,16,8,4,2,1 Cu ─────────┤   ▲  (REF, 214 Cu, on its other input)
                             half unit 0.5 Cu ────────────────┘   └── storage gates (line switches)
  CLK, RST_N ──► sequencer (SystemVerilog) ──► STORE, EN, DAC[6:0], HALF, STROBE_EN, WIN; CODE[6:0], VALID
 ```
@@ -24,8 +24,10 @@ means the drawn array's capacitance-only extraction among the schematics of the 
 drawn yet. "Schematic" means a block bench that holds no array. "Model" means the Python model with its
 parameters from block runs at the same corner (`model` bench). "RTL" means the sequencer in Icarus, and
 "routed" the sequencer after the stock OpenROAD flow. `signoff` reports the extracted runs as met on the
-schematic, since the blocks around the array have no layout yet. Corners are those of the limits file: tt
-(1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ff_hot (1.98 V, 85 °C), sf_cold and fs_hot.
+schematic, since the blocks around the array have no layout yet. Corners are those of the limits file, tt
+(1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ff_hot (1.98 V, 85 °C), sf_cold and fs_hot, and the project's own
+ss_cold_cap_low (ss, 1.62 V, -40 °C, res high, cap low), where the unit is smallest against the line's fixed
+parasitic. Every row without a corners key runs at all six.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
@@ -194,7 +196,7 @@ OPEN` means that every failing item stands in `signoff/pending`.
 | `make gds` | draws the array into `build/gds/array.gds` |
 | `make pictures` | draws `doc/array.png` and `doc/bitcell.png` from the built GDS, with KLayout's Python |
 | `make test` | runs the pytest tests, builds the sequencer and the GDS, and runs `signoff run` on every configuration in `signoff/` side by side |
-| `make every-count` | converts every count from 0 to 64 back to back at ss_cold and sf_cold, in five runs of thirteen counts a corner |
+| `make every-count` | converts every count from 0 to 64 back to back at ss_cold, sf_cold and ss_cold_cap_low, in five runs of thirteen counts a corner |
 | `make mismatch-sweep` | converts the pattern set at ss_cold with ten fixed-seed mismatch samples |
 | `make crossed` | runs each block's shortest bench at the crossings of the specification's ranges |
 | `make sequencer-bench` | runs the sequencer's self-checking bench and reset test in Icarus |
@@ -273,7 +275,10 @@ half unit rises and the 64 group falls in the same cycle, so the line moves by N
 comparison sees at least half a count. Each later trial lowers one group, and a decision of LINE above REF
 keeps it low. During storage the line switches close the preamplifier in unity feedback onto LINE and REF,
 so the line's reset level is the preamplifier's output common mode and its offset is held on the two
-capacitors. REF's capacitor equals the line's total, about 220 units.
+capacitors. REF's capacitor, 214 units and a wiring estimate, holds about 6 % more than the line, since the
+preamplifier input loads both. 140 of its units sit on VDD and the rest on VSS, the share that the line's
+plates at VDD hold near balance, so that a step of the analog supply after storage moves REF as far as the
+line.
 
 In each decision cycle the preamplifier outputs are shorted by a PMOS while CLK is high, so that every trial
 starts from equal outputs whatever the last residue was, and the DAC settles meanwhile. The latch strobe
@@ -303,7 +308,7 @@ so four full storage cycles still follow the grant.
 
 | port | direction | function |
 |---|---|---|
-| VDD, VDDD, VSS | supply | 1.62 to 1.98 V; VDD feeds the analog blocks and row drivers, VDDD the kit buffers and the write driver |
+| VDD, VDDD, VSS | supply | 1.62 to 1.98 V; VDD feeds the analog blocks, the row drivers and the kit buffers that drive them, and VDDD feeds the write enable gate, the data buffer and the write driver |
 | CLK | in | 160 MHz clock, 16 cycles a conversion |
 | RST_N | in | asynchronous reset, low active; the first storage after it lasts 16 cycles |
 | X[63:0] | in | row inputs, stable from phase 4 to phase 14 |
