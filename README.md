@@ -31,46 +31,53 @@ parasitic. Every row without a corners key runs at all six.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| exact_codes, wrong codes on the pattern set at 160 MHz | 0 | 0 in all 35 runs | all five | extracted |
+| exact_codes, wrong codes on the pattern set at 160 MHz | 0 | 0 in all 42 runs | all six | extracted |
 | hard_codes, wrong codes over the hard counts at 160 MHz | 0 | 0 | ss_cold, sf_cold | extracted |
 | hard_codes_margin, the hard counts at 176 MHz | 0 | 0 | ss_cold | extracted |
 | mismatch_codes, patterns 4 and 5 with 2 mismatch samples each | 0 | 0 in all 4 runs | ss_cold | extracted |
 | random_codes, wrong codes over four random conversions | 0 | 0 | tt | extracted |
-| energy per conversion, analog blocks and row drivers | ≤ 25 pJ | 22.1 pJ | tt | extracted |
+| energy per conversion, analog blocks, row drivers and the buffers that drive them | ≤ 25 pJ | 23.0 pJ | tt | extracted |
 | line_step, smallest line step per count | ≥ 7 mV | 7.81 mV | ss_cold | extracted |
 | droop over 94 ns, patterns 5 and 6 | ≤ 0.25 count | 0.027 count | ff_hot | extracted |
-| comparator_offset, residual sigma of 30 samples | ≤ 1 mV | 0.68, 0.54, 0.82, 0.56 and 0.75 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
-| storage_loop_phase_margin | ≥ 60° | 93.6° to 94.5° | all five | schematic |
+| comparator_offset, residual sigma of 30 samples | ≤ 1 mV | 0.68, 0.54, 0.82, 0.55 and 0.75 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
+| storage_loop_phase_margin | ≥ 60° | 93.5° to 94.5° | all six | schematic |
 | dac_weight_error, largest group error, 20 samples | ≤ 0.25 count | 0.118 count | ss_cold | extracted |
 | dac_weight_sigma, sigma of the 64 group's error, 20 samples | 0.025 to 0.1 count | 0.044 count | ss_cold | extracted |
-| stored_offset, sigma of 30 samples (reported) | none | 1.12 to 1.14 mV | all five | schematic |
+| stored_offset, sigma of 30 samples (reported) | none | 1.12 to 1.15 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
 | comparator_noise, input noise estimate from `.noise` (reported) | none | 254 µV at tt, 199 µV at ss_cold | tt, ss_cold | extracted |
 | fast_codes, pattern set at 320 MHz (stretch) | 0 | 0 in all 7 runs | tt | extracted |
 | model_yield, share of 1,000 draws with all 65 counts exact | ≥ 99 % | 100 % | ss_cold | model |
 | yield_older_mim_pct, the same with the older MIM mismatch figure (reported) | none | 98.9 % | ss_cold | model |
-| model_agreement, LINE - REF after the share, model against transistors | ≤ 0.25 count | 0.024 count | tt | model and extracted |
+| model_agreement, LINE - REF after the share, model against transistors | ≤ 0.25 count | 0.028 count | tt | model and extracted |
 | sequencer_bench, failures of the self-checking bench | 0 | 0 | logic | RTL |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | logic | RTL |
 | flow_violations | 0 | 13, unmet | slow and fast | routed |
 | flow_slow_setup_slack, flow_fast_setup_slack | ≥ 0 ns | -0.341 and -0.167 ns, unmet | slow, fast | routed |
 | flow_slow_hold_slack, flow_fast_hold_slack | ≥ 0 ns | 0.234 and 0.103 ns | slow, fast | routed |
 
-Every row at every corner, generated from the same run, is in `doc/results.md`.
+Every row at every corner, generated from the same run, is in `doc/results.md`. The energy is the charge of
+the analog supply, which feeds the analog blocks, the row drivers and the column's buffers that drive them
+(EN, the DAC plate inverters, HALF, the storage gates, the strobe enable and CMP). The sequencer's logic and
+the write path (the write enable gate, the data buffer and the write driver) are left out.
 
 The planted faults were caught: `fault_dac_group` (one unit left out of the 16 group) by `dac_weight_error`,
 which read 0.94 to 1.01 count in all 20 samples; `fault_model` (the half unit drawn at a full unit's size)
-by `model_yield`, which read 27.8 %; and `fault_logic` (CODE loaded on the edge that registers bit 0) by
+by `model_yield`, which read 27.6 %; and `fault_logic` (CODE loaded on the edge that registers bit 0) by
 `sequencer_bench`, with 91 failures. The design review's own rows are judged in the same run.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -10.3 to -5.2 mV | all five, patterns 1, 2 and 6 | extracted |
-| zero_weight_shift, line shift from 63 driven zero-weight rows (R1) | ≤ 0.05 count | 0.010 count at most | all five | extracted |
+| zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -10.3 to -5.0 mV | all six, patterns 1, 2 and 6 | extracted |
+| zero_weight_top, highest bottom plate of a driven zero-weight row (R21) | within 20 mV of VSS | 10.9 to 18.7 mV | all six, patterns 1, 2 and 6 | extracted |
+| zero_weight_shift, line shift from 63 driven zero-weight rows (R1) | ≤ 0.05 count | 0.011 count at most | all six | extracted |
 | store_pulses over the four conversions of the random run (R2) | exactly 4 | 4 | tt | extracted |
 | strobe_delay, CLK fall to strobe (R2) | ≤ 0.76 ns | 0.73 ns | ss_cold | schematic |
 | write_during_conversion, 32 rows written between bit 5 and bit 4 (R3) | 0 wrong codes | 0 | tt | extracted |
 | storage_common_mode, error after 4 cycles from a 100 mV common offset, 10 samples (R4) | ≤ 0.4 mV | 0.057 mV | tt, 160 and 320 MHz | schematic |
 | decision_time, strobe to CMP for half a count (R7) | ≤ 1.2 ns | 0.59 ns | ss_cold | schematic |
+| supply_step_codes, 47, 32, 23 and 40 with 30 mV analog supply steps up and down (R17) | 0 wrong codes | 0 | ss_cold | extracted |
+| supply_sensitivity, shift of LINE - REF per mV of analog supply step, half a count from balance (R17) | ≤ 0.005 count/mV | 0.00037 to 0.00068 count/mV | all six | extracted |
+| line_step_cap_low, smallest line step per count (R18) | ≥ 7 mV | 7.54 mV | ss_cold_cap_low | extracted |
 
 The rows unmet after three recorded attempts stand in `signoff/pending` with their best figures. The hard
 counts are the counts whose trials swing from at least 7.5 counts to half a count of the other sign (32, 16,
@@ -207,37 +214,44 @@ OPEN` means that every failing item stands in `signoff/pending`.
 `.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The three sweeps are
 not part of CI.
 
-The last `.ci/run` on a clean clone took 36.9 minutes on 8 cores and 240.1 CPU-minutes, user and system
+The last `.ci/run` on a clean clone took 38.9 minutes on 8 cores and 262.0 CPU-minutes, user and system
 time from `/usr/bin/time`, with `signoff/array.toml` run beside `signoff/dulmac.toml` and the extracted
 array in every whole-column bench. CI aims at 30 minutes and 200 CPU-minutes, so both are over and stand in
-`signoff/pending`. The model, its agreement bench, the flow and the planted model fault added about 30
-CPU-minutes to the 226.5 of the run before them. The planted model fault reruns the whole `model` bench in a
-copy of the project after every other item, on one core, which puts 8.6 minutes at the end of the wall time.
-On a machine of 2 cores the runs would take about 125 minutes, over the 120-minute cut-off. The table gives
-each bench's runs in the last CI run, timed from each run's deck to its last output with one run to a core.
+`signoff/pending`. The slow corner with small capacitors added seven whole-column pattern runs and one run
+each of `step`, `zero_rows`, `storage_loop` and `supply_sensitivity`, about 24 CPU-minutes, and the supply
+benches and the later offset read about 6 more. The model and agreement benches now run four block decks at
+a time, so the planted model fault holds the end of the run for 4 minutes in place of 8.6, and the planted
+faults took 311 s of wall time in place of 512. On a machine of 2 cores the runs would take about 135
+minutes, over the 120-minute cut-off. The table gives each bench's runs in the last CI run, timed from each
+run's deck to its last output.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| `patterns` (35 at 160 MHz, 7 at 320 MHz, 4 with mismatch) | 46 | 3.03 | 139 |
-| `hard_counts` | 3 | 7.1 | 21 |
-| `offset` | 150 | 0.07 | 10 |
-| `agreement`: its block runs and seven short pattern runs | 1 | 9.5 | 9.5 |
-| `dac_weights` | 20 | 0.47 | 9.5 |
-| `model`: its block runs and 1,000 draws | 1 | 8.6 | 8.6 |
-| the planted faults: `dac_weights` and `model` again, and the sequencer bench, in copies of the project | | | 512 s of wall time |
-| `zero_rows` | 5 | 1.4 | 6.8 |
-| `random` | 1 | 4.6 | 4.6 |
-| `droop` | 1 | 3.3 | 3.3 |
-| `flow`, the stock OpenROAD flow on one thread and the timing of two corners | 1 | 3.3 | 3.3 |
-| `step` | 1 | 2.4 | 2.4 |
-| `write_hold` | 1 | 2.2 | 2.2 |
-| `storage` | 20 | 0.08 | 1.5 |
-| `noise`, `storage_loop`, `decision`, `sequencer` | 9 | under 0.2 | 0.3 |
+| `patterns` (42 at 160 MHz, 7 at 320 MHz, 4 with mismatch) | 53 | 2.90 | 154 |
+| `hard_counts` | 3 | 8.0 | 24 |
+| `dac_weights` | 20 | 0.52 | 10.4 |
+| `zero_rows` | 6 | 1.6 | 9.8 |
+| `agreement`: its block runs and seven short pattern runs, four at a time | 1 | 5.2 of wall time | about 9.5 |
+| `offset` | 150 | 0.06 | 8.5 |
+| `model`: its block runs, four at a time, and 1,000 draws | 1 | 4.2 of wall time | about 8 |
+| the planted faults: `dac_weights` and `model` again, and the sequencer bench, in copies of the project | | | 311 s of wall time |
+| `random` | 1 | 4.4 | 4.4 |
+| `step`, at ss_cold and ss_cold_cap_low | 2 | 2.0 | 4.0 |
+| `flow`, the stock OpenROAD flow on one thread and the timing of two corners | 1 | 3.9 | 3.9 |
+| `supply_step` | 1 | 3.6 | 3.6 |
+| `write_hold` | 1 | 2.7 | 2.7 |
+| `droop` | 1 | 2.6 | 2.6 |
+| `storage` | 20 | 0.11 | 2.2 |
+| `supply_sensitivity` | 6 | 0.20 | 1.2 |
+| `noise`, `storage_loop`, `decision`, `sequencer` | 10 | under 0.2 | 0.5 |
 | `signoff/array.toml`: DRC, LVS, extraction, `step` at ss_cold, `parasitics`, the planted layout fault | | | about 3 |
+
+The CPU time of the model and agreement benches is from `signoff sim` runs of each alone, 7.9 CPU-minutes
+for `model` at ss_cold and 9.7 for `agreement` at tt.
 
 The whole-column pattern runs hold two thirds of the time. Each is 48.5 clock periods long: the sixteen
 cycles of storage after reset, the count of 27, the write of the pattern's weights and the pattern's own
-conversion. The longest single run, the `agreement` bench, took 9.5 minutes against its 25-minute time-out.
+conversion. The longest single run, a `hard_counts` run, took 8.0 minutes against its 30-minute time-out.
 The extracted array's 3,700 coupling capacitors made a whole-column run about a sixth slower than on the
 schematics (3.3 against 2.8 CPU-minutes a run, in `signoff sim` runs of the pattern bench at ss_cold side
 by side), and `dac_weights` now simulates all 64 extracted cells in place of eight schematic ones.
@@ -253,6 +267,7 @@ Cuts made, in the order tried, each measured on a clean clone:
 | every whole-column bench and `dac_weights` on the extracted array (an addition, not a cut) | 247.5 |
 | bypass in `dac_weights`, whose 56 idle rows are static | 226.5 |
 | the model, its agreement, the flow and the planted model and logic faults (an addition, not a cut) | 240.1 |
+| the model's and the agreement's block decks four at a time (wall time only), with the slow corner with small capacitors, the supply benches and the later offset read (additions) | 262.0 |
 
 Tried and not kept: `set xtrtol=7`, which keeps ngspice's default step tolerance where XSPICE bridges lower
 it to 1, took 37 % off a pattern run at tt, but at ss_cold the latch resolved a preamplifier output of
@@ -260,6 +275,10 @@ it to 1, took 37 % off a pattern run at tt, but at ss_cold the latch resolved a 
 the pulse, which has breakpoints at every edge, took 14 % of the time points away but added 1.5 % Newton
 iterations, and saved 3 % of the time. `vntol` at 10 µV and `abstol` at 0.1 nA saved nothing. A larger maximum step in `step`,
 `zero_rows`, `droop` and `dac_weights` moved their figures (the 64 group's weight by 0.027 count at 500 ps).
+`set xtrtol=2` took 19 % of the Newton iterations off a pattern run at tt, but in the hard counts at ss_cold
+and 176 MHz it moved the latch strobe by up to 68 ps and the preamplifier output at the strobe by up to
+25 mV against the tolerance of 1, so it was not kept. `method=gear` took 32 % more iterations than the
+trapezoidal rule, and a 100 ps maximum step in `offset` moved a sample's residual by up to 1.5 mV.
 
 ## Design
 

@@ -116,7 +116,7 @@ bench takes every term from block runs at the corner it runs at, through signoff
 
 It then draws 1,000 dies with a fixed seed (unit mismatch, one offset a die, and noise at each decision),
 converts every count with all 64 rows driven, and reports the share of dies whose 65 codes are all exact.
-In the `model` run of the clean-clone CI run at commit 46f1c32, the yield at ss_cold is 100 %, with these
+In the `model` run of the clean-clone CI run at commit 3a6647e, the yield at ss_cold is 100 %, with these
 margin terms in counts of LINE - REF (7.57 mV a count):
 
 | term | kind | figure |
@@ -126,13 +126,13 @@ margin terms in counts of LINE - REF (7.57 mV a count):
 | comparator noise and kT/C | sigma, each decision | 0.026 |
 | droop at the last decision | fixed | 0.040 |
 | coupling of 64 driven rows | fixed | -0.007 |
-| 64 group against 64 cells | fixed | -0.003 |
+| 64 group against 64 cells | fixed | -0.004 |
 | half unit against half a count | fixed | 0.016 |
 
 The `agreement` bench runs the seven patterns of the pattern set at tt on a short transistor deck
 (`benches/agreement.sp`, the whole column with the array extracted, rows, half unit and 64 group switched by
 the bench with no sequencer) and the model with tt's parameters. In the same CI run, LINE - REF after the
-switch differs by 0.024 count at most.
+switch differs by 0.028 count at most.
 
 ![code minus count over 1,000 model draws at ss_cold](model_codes.png)
 
@@ -163,11 +163,17 @@ model's yield at ss_cold is 98.9 % in the same `model` run, under the 99 % that 
 
 140 of REF's 214 units sit on VDD and the rest on VSS, the same share of REF as the line's plates at VDD
 hold of the line near balance, so that an analog supply step after storage moves LINE and REF together
-(design review R17). The `supply_sensitivity` bench reads the shift of LINE - REF half a count from balance
-for a 30 mV step: 0.00037 to 0.00068 count per mV over the five corners, against 0.079 at ss_cold with REF
-on VSS in full. The `supply_step` bench converts 47, 32, 23 and 40 on the whole column at ss_cold with a
-30 mV step up and then down just before each count's half-count trial, and reads every code. Both are
-`signoff sim` runs with the array extracted.
+(design review R17). In the clean-clone CI run the `supply_sensitivity` bench reads the shift of LINE - REF
+half a count from balance for a 30 mV step as 0.00037 to 0.00068 count per mV over the six corners, and the
+`supply_step` bench converts 47, 32, 23 and 40 on the whole column at ss_cold with a 30 mV step up and then
+down just before each count's half-count trial, and reads every code. With REF on VSS in full, `signoff sim`
+runs of the same benches read 0.079 count per mV and four wrong codes at ss_cold. All have the array
+extracted.
+
+At the project's own corner ss_cold_cap_low (ss, 1.62 V, -40 °C, res high, cap low) the unit is smallest
+against the line's fixed parasitic, and the line step is 7.54 mV against 7.81 mV at ss_cold (design review
+R18). Every row without a corners key runs there in CI, the pattern set among them, and `make every-count`
+read every count right there (`doc/sweeps.rst`).
 
 The line step at ss_cold is judged on LINE alone. REF follows the line through the preamplifier pair by
 about 3 % near balance, so the comparator sees 7.57 mV a count where the line moves 7.82 mV (the same
