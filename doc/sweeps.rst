@@ -65,8 +65,8 @@ pattern count runs       wrong codes
 6       0     10 samples 0
 ======= ===== ========== ============
 
-An earlier run of the same sweep on the schematics with estimated wire loads, with the earlier dlygate4sd1
-strobe gate and once more without mismatch, also read every code right in all 77 runs.
-
-This sweep was last run before the reset synchroniser, the later first write, ``cmp_setup_ns`` from the
-routed CMP path (0.15 ns then, 0.56 ns at ss_cold now) and REF on both supplies, and has not been run since.
+These runs were made at commit 77bdfab, with 140 of REF's units on VDD, the column's control buffers on the
+analog supply, the reset synchroniser and ``cmp_setup_ns`` from the routed CMP path (0.56 ns at ss_cold).
+The same sweep read every code right twice before: on the extracted array before the reset synchroniser,
+with ``cmp_setup_ns`` at 0.15 ns, and on the schematics with estimated wire loads, with the earlier
+dlygate4sd1 strobe gate and once more without mismatch, in all 77 runs.
