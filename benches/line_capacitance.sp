@@ -1,4 +1,4 @@
-line capacitance and the reference's follow against the line's level
+line capacitance and the reference's follow against the line's level, the reference's capacitance and a dac unit
 .option num_threads=1
 .option klu
 .include ../cells/array.spice
@@ -33,8 +33,9 @@ rline_level line_level line 1e9 noisy=0
 vref_level ref_level 0 {vdd/2}
 rref_level ref_level ref 1e9 noisy=0
 
-* probe for the capacitance of the line
+* probes for the capacitance of the line and the reference
 iline_probe 0 line dc 0 ac 1
+iref_probe 0 ref dc 0 ac 0
 
 * dac in its reset state
 vdb db_source 0 0
@@ -83,6 +84,21 @@ set supply_level = "$&v(supply)"
 alter vref_level dc = $stored_ref
 alter vstore dc = 0
 alter vstoreb dc = $supply_level
+
+* the reference's capacitance, the line at its stored level
+alter vline_level dc = $stored_line
+op
+alter iline_probe acmag = 0
+alter iref_probe acmag = 1
+ac lin 1 $&probe_frequency $&probe_frequency
+let reference_ff = 1e15 * imag(1 / v(ref)) / (2 * pi * $&probe_frequency)
+echo "stored_reference_ff = $&reference_ff"
+alter iref_probe acmag = 0
+alter iline_probe acmag = 1
+
+* a unit of the dac's 64 group, its capacitor and its share of the strap, for the charge of a plate's swing
+let unit_ff = 1e15 * (@c.xdac.xunit6_0.c1[capacitance] + @c.xdac.cstrap6[capacitance] / 64)
+echo "dac_unit_ff = $&unit_ff"
 
 * the line at each level, the reference floating at its stored level
 * Every op and ac run makes a new plot that drops the vectors of the last, so the loop keeps its values in

@@ -1,4 +1,4 @@
-comparator input noise with kT/C of the line and the reference, an estimate from .noise
+comparator input noise of the preamplifier, an estimate from .noise
 .option num_threads=1
 * KLU breaks .noise, so the Sparse solver is chosen
 .option sparse
@@ -11,14 +11,9 @@ comparator input noise with kT/C of the line and the reference, an estimate from
 * band starts at 1 MHz, which keeps some flicker noise that storage removes.
 .csparam band_low=1e6
 .csparam band_high=1e11
-.csparam probe_frequency=1e7
 
 * supply
 vsupply supply 0 {vdd}
-
-* simulation temperature in kelvin, for kT/C
-bkelvin kelvin 0 v = temper + 273.15
-rkelvin kelvin 0 1
 
 * storage, closed for the operating point and opened before the small-signal runs
 vstore store_source 0 {vdd}
@@ -42,10 +37,6 @@ vline_level line_level 0 {vdd/2}
 rline_level line_level line 1e9 noisy=0
 vref_level ref_level 0 {vdd/2}
 rref_level ref_level ref 1e9 noisy=0
-
-* probes for the capacitance of the line and the reference
-iline_probe 0 line dc 0 ac 0
-iref_probe 0 ref dc 0 ac 0
 
 * dac in its reset state
 vdb db_source 0 0
@@ -91,7 +82,6 @@ let stored_ref = v(ref)
 let supply_level = v(supply)
 let stored_difference = v(outp) - v(outn)
 set stored_difference = $&stored_difference
-set kelvin = $&v(kelvin)
 
 * open the switches and hold the stored levels
 alter vline_level dc = $&stored_line
@@ -111,20 +101,6 @@ meas ac pole_hz when gain = $&half_power
 set dc_gain = $&dc_gain
 set pole_hz = $&pole_hz
 
-* capacitance of the line and the reference from the deck's own elements
-alter vin acmag = 0
-alter iline_probe acmag = 1
-ac lin 1 $&probe_frequency $&probe_frequency
-let cline = imag(1 / v(line)) / (2 * pi * $&probe_frequency)
-set cline = $&cline
-alter iline_probe acmag = 0
-alter iref_probe acmag = 1
-ac lin 1 $&probe_frequency $&probe_frequency
-let cref = imag(1 / v(ref)) / (2 * pi * $&probe_frequency)
-set cref = $&cref
-alter iref_probe acmag = 0
-alter vin acmag = 1
-
 * preamplifier noise at its output over the band, referred to the line by the gain at the band's start
 noise v(outp, outn) vin dec 20 $&band_low $&band_high 1
 let preamp_v = onoise_total / $dc_gain
@@ -132,31 +108,16 @@ let preamp_v = onoise_total / $dc_gain
 let loads_v = sqrt(onoise_total_r.xcomparator.xrloadn.rbody^2 + onoise_total_r.xcomparator.xrloadn.rhead^2
 + + onoise_total_r.xcomparator.xrloadp.rbody^2 + onoise_total_r.xcomparator.xrloadp.rhead^2) / $dc_gain
 
-* kT/C sampled on the line and on the reference when the switches open
-let ktc_line_v = sqrt(boltz * $kelvin / $cline)
-let ktc_ref_v = sqrt(boltz * $kelvin / $cref)
-let total_v = sqrt(preamp_v^2 + ktc_line_v^2 + ktc_ref_v^2)
-
 let held_mv = 1000 * $held_error
 let pole_mhz = $pole_hz / 1e6
-let line_ff = 1e15 * $cline
-let ref_ff = 1e15 * $cref
-let preamp_uv = 1e6 * preamp_v
 let loads_uv = 1e6 * loads_v
-let ktc_line_uv = 1e6 * ktc_line_v
-let ktc_ref_uv = 1e6 * ktc_ref_v
-let input_uv = 1e6 * total_v
-echo "estimate from .noise: preamplifier output noise from 1 MHz to 100 GHz over its gain, with kT/C of the line and the reference"
-echo "the StrongARM latch's own noise is not included"
+let input_uv = 1e6 * preamp_v
+echo "estimate from .noise: preamplifier output noise from 1 MHz to 100 GHz over its gain"
+echo "the StrongARM latch's own noise is not included, and kT/C of the line and the reference is a term of the model"
 echo "held_output_shift_mv = $&held_mv"
 echo "preamp_gain = $dc_gain"
 echo "preamp_pole_mhz = $&pole_mhz"
-echo "line_capacitance_ff = $&line_ff"
-echo "ref_capacitance_ff = $&ref_ff"
-echo "preamp_noise_uv = $&preamp_uv"
 echo "load_resistor_noise_uv = $&loads_uv"
-echo "ktc_line_uv = $&ktc_line_uv"
-echo "ktc_ref_uv = $&ktc_ref_uv"
 echo "input_noise_uv = $&input_uv"
 .endc
 .end

@@ -10,6 +10,7 @@ INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?\s*$", re.I)
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SEED = re.compile(r"^\.option seed=\d+", re.M)
+TEMPERATURE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.I | re.M)
 MISMATCH_OFF = ".param MC_MM_SWITCH=0"
 # ngspice reports these and still exits 0
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|undefined parameter|"
@@ -32,9 +33,22 @@ class Corner:
             self.folder = Path(environment["SIGNOFF_DIR"])
         except (KeyError, OSError, ValueError) as error:
             raise BlockError(f"not run by signoff as a command bench: {error}") from None
+        self.kelvin = kelvin(self.header)
         self.defined = set(name.lower() for name in SUBCIRCUIT.findall(self.netlist.read_text()))
         if not self.defined:
             raise BlockError(f"{self.netlist} defines no subcircuit")
+
+
+def kelvin(header):
+    """The corner's temperature in kelvin, from the header's .temp line."""
+    found = TEMPERATURE.findall(header)
+    if len(found) != 1:
+        raise BlockError(f"the header sets its temperature {len(found)} times, not once")
+    try:
+        celsius = float(found[0])
+    except ValueError:
+        raise BlockError(f"the header's temperature {found[0]} is not a number") from None
+    return celsius + 273.15
 
 
 def with_mismatch(header, seed):
