@@ -14,21 +14,23 @@ def pattern_rows(pattern):
 
 
 def line_parameters(runs, blocks):
-    """The model's terms of the line voltage at this corner; offset and noise do not move the line.
+    """The model's terms of the line voltage at this corner; mismatch, offset and noise do not move the line.
 
     blocks holds the results of the calls that block_calls lists, in its order.
     """
-    (group_units, half_units, step_mv), (levels, capacitance, follow), (unit_ff, _, _), coupling, droop = blocks
+    (group_units, half_units, step_mv), line, coupling, droop = blocks
+    levels, capacitance, follow, reference_ff, unit_ff = line
     return column.Parameters(
-        corner=runs.corner.name, vdd=runs.corner.vdd, unit_ff=unit_ff, unit_sigma=0.0, half_sigma=0.0,
-        step_mv=step_mv, line_levels_mv=levels, line_ff=capacitance, reference_follow=follow,
-        group_units=group_units, half_units=half_units, coupling_units=coupling,
-        offset_mean_mv=0.0, offset_sigma_mv=0.0, noise_mv=0.0, droop_mv_per_ns=droop,
+        corner=runs.corner.name, vdd=runs.corner.vdd, kelvin=runs.corner.kelvin, unit_ff=unit_ff,
+        unit_sigma=0.0, half_sigma=0.0, step_mv=step_mv, line_levels_mv=levels, line_ff=capacitance,
+        reference_follow=follow, reference_ff=reference_ff, group_units=group_units, half_units=half_units,
+        coupling_units=coupling, offset_mean_mv=0.0, offset_sigma_mv=0.0, noise_mv=0.0,
+        droop_full_mv_per_ns=droop[0], droop_empty_mv_per_ns=droop[1],
     ).check()
 
 
 def block_calls(runs):
-    return [(runs.weights,), (runs.line,), (runs.units,), (runs.coupling_units,), (runs.droop_mv_per_ns,)]
+    return [(runs.weights,), (runs.line,), (runs.coupling_units,), (runs.droop_mv_per_ns,)]
 
 
 def pattern_run(corner, pattern):
@@ -37,12 +39,27 @@ def pattern_run(corner, pattern):
 
 
 def error_counts(parameters, pattern, found):
-    """Model minus transistors in the line's move from its stored level to the shared level, in counts."""
+    """Model minus transistors in the shared line voltage, LINE against its stored level in counts of the
+    line's step."""
+    ones, driven = pattern_rows(pattern)
+    moved_mv = need(found, "line_shared_mv", "agreement") - need(found, "line_stored_mv", "agreement")
+    return (column.shared_line_mv(parameters, ones, driven) - moved_mv) / parameters.step_mv
+
+
+def difference_error_counts(parameters, pattern, found):
+    """Model minus transistors in LINE - REF from the stored level to the shared level, in counts of it."""
     ones, driven = pattern_rows(pattern)
     moved_mv = need(found, "shared_mv", "agreement") - need(found, "stored_mv", "agreement")
     elapsed_ns = need(found, "share_delay_ns", "agreement") - need(found, "stored_delay_ns", "agreement")
     predicted_mv = column.shared_mv(parameters, ones, driven, elapsed_ns)
     return (predicted_mv - moved_mv) / parameters.count_mv
+
+
+def largest(errors):
+    """The error farthest from zero, either way."""
+    if not errors:
+        raise BlockError("no pattern was compared")
+    return max(abs(error) for error in errors)
 
 
 def main():
@@ -52,12 +69,16 @@ def main():
     # the pattern runs are the longest, so they go first
     results = together([(pattern_run, corner, pattern) for pattern in patterns] + block_calls(runs))
     parameters = line_parameters(runs, results[len(patterns):])
-    worst = 0.0
+    print("error_counts: LINE against its stored level, model minus transistors, in counts of the line's step")
+    print("difference_error_counts: LINE - REF, model minus transistors, in counts of LINE - REF")
+    line_errors, difference_errors = [], []
     for pattern, found in zip(patterns, results):
-        error = error_counts(parameters, pattern, found)
-        print(f"pattern{pattern}_error_counts = {error:.4f}")
-        worst = max(worst, abs(error))
-    print(f"max_error_counts = {worst:.4f}")
+        line_errors.append(error_counts(parameters, pattern, found))
+        difference_errors.append(difference_error_counts(parameters, pattern, found))
+        print(f"pattern{pattern}_error_counts = {line_errors[-1]:.4f}")
+        print(f"pattern{pattern}_difference_error_counts = {difference_errors[-1]:.4f}")
+    print(f"max_error_counts = {largest(line_errors):.4f}")
+    print(f"max_difference_error_counts = {largest(difference_errors):.4f}")
 
 
 if __name__ == "__main__":

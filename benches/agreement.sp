@@ -72,23 +72,33 @@ tran 100p $&stop_time
 * A failed measure keeps the value it had, so each starts from one that no measure gives.
 * The measures read the difference itself, since a measure keeps seven digits of what it reads.
 let difference = v(xcolumn.line) - v(xcolumn.ref)
+let line = v(xcolumn.line)
 let unread = 1e9
 let stored = unread
 let shared = unread
+let line_stored = unread
+let line_shared = unread
 let store_fall = unread
 meas tran stored find difference at=$&stored_time
 meas tran shared find difference at=$&shared_time
+meas tran line_stored find line at=$&stored_time
+meas tran line_shared find line at=$&shared_time
 meas tran store_fall when v(xcolumn.store)=$&half_supply fall=1
-let missing = (stored eq unread) + (shared eq unread) + (store_fall eq unread)
+let missing = (stored eq unread) + (shared eq unread) + (line_stored eq unread) + (line_shared eq unread)
+let missing = missing + (store_fall eq unread)
 if missing gt 0
   echo "error: a measure of the shared line failed"
 else
   let stored_mv = 1000 * stored
   let shared_mv = 1000 * shared
+  let line_stored_mv = 1000 * line_stored
+  let line_shared_mv = 1000 * line_shared
   let stored_delay_ns = 1e9 * (stored_time - store_fall)
   let share_delay_ns = 1e9 * (shared_time - store_fall)
   echo "stored_mv = $&stored_mv"
   echo "shared_mv = $&shared_mv"
+  echo "line_stored_mv = $&line_stored_mv"
+  echo "line_shared_mv = $&line_shared_mv"
   echo "stored_delay_ns = $&stored_delay_ns"
   echo "share_delay_ns = $&share_delay_ns"
 end

@@ -33,12 +33,13 @@ def parameters(runs):
     blocks = together([(runs.droop_mv_per_ns,), (runs.coupling_units,), (runs.line,), (runs.weights,),
                        (runs.units, UNIT_SEED), (runs.noise_mv,)]
                       + [(runs.input_offset_mv, seed) for seed in OFFSET_SEEDS])
-    droop, coupling, (levels, capacitance, follow), (group_units, half_units, step_mv), units, noise = blocks[:6]
-    unit_ff, unit_sigma, half_sigma = units
+    droop, coupling, line, (group_units, half_units, step_mv), (unit_sigma, half_sigma), noise = blocks[:6]
+    levels, capacitance, follow, reference_ff, unit_ff = line
     offset_mean, offset_sigma = spread(blocks[6:])
     return column.Parameters(
         corner=corner.name,
         vdd=corner.vdd,
+        kelvin=corner.kelvin,
         unit_ff=unit_ff,
         unit_sigma=unit_sigma,
         half_sigma=half_sigma,
@@ -46,13 +47,15 @@ def parameters(runs):
         line_levels_mv=levels,
         line_ff=capacitance,
         reference_follow=follow,
+        reference_ff=reference_ff,
         group_units=group_units,
         half_units=half_units,
         coupling_units=coupling,
         offset_mean_mv=offset_mean,
         offset_sigma_mv=offset_sigma,
         noise_mv=noise,
-        droop_mv_per_ns=droop,
+        droop_full_mv_per_ns=droop[0],
+        droop_empty_mv_per_ns=droop[1],
     ).check()
 
 
@@ -63,14 +66,20 @@ def main():
     kit = Path(os.environ["PDK_ROOT"])
     older_sigma = found.unit_sigma * kit_coefficient(kit, OLDER_MIM) / kit_coefficient(kit, SIGNOFF_MIM)
     print(f"unit_ff = {found.unit_ff:.4f}")
+    print(f"cell_ff = {found.cell_ff:.4f}")
     print(f"unit_sigma_pct = {100 * found.unit_sigma:.4f}")
     print(f"total_ff = {found.total_ff:.2f}")
+    print(f"reference_ff = {found.reference_ff:.2f}")
     print(f"step_mv = {found.step_mv:.4f}")
+    print(f"model_step_mv = {float(column.line_mv(found, 1.0)):.4f}")
     print(f"count_mv = {found.count_mv:.4f}")
     print(f"half_units = {found.half_units:.4f}")
     print(f"offset_sigma_mv = {found.offset_sigma_mv:.4f}")
-    print("noise is an estimate from .noise with kT/C of the line and the reference added")
-    print(f"noise_mv = {found.noise_mv:.4f}")
+    print("comparator noise is an estimate from .noise of the preamplifier, drawn at each decision; "
+          "the latch's noise is not included")
+    print(f"comparator_noise_mv = {found.noise_mv:.4f}")
+    print(f"sampled noise is kT/C of the line and the reference at {found.kelvin:.2f} K, drawn once a conversion")
+    print(f"sampled_noise_mv = {found.sampled_noise_mv:.4f}")
     for name, value in column.margin_terms(found).items():
         print(f"{name} = {value:.4f}")
     print(f"yield_pct = {column.yield_pct(found, DIES, SEED):.1f}")

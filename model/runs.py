@@ -7,7 +7,7 @@ import numpy as np
 
 from benches import dac_weights as weights_bench
 from benches.codes import MeasureError, read_table
-from model.blocks import BENCHES, BlockError, assemble, need, simulate, with_mismatch
+from model.blocks import BENCHES, BlockError, assemble, figures, need, simulate, with_mismatch
 from model.column import GROUPS
 
 LEVEL = re.compile(r"^level (\S+) mv = (\S+) ff, follow (\S+)$", re.M)
@@ -19,43 +19,62 @@ DACS = 2
 WORKERS = min(4, os.cpu_count() or 1)
 
 
-def unit_capacitors(log):
-    """Mean unit in fF, and the relative sigma of a unit and of a half unit, from the dac_units listing."""
+def unit_capacitors(log, drawn=True):
+    """Relative sigma of a unit capacitor and of a half unit, from the dac_units listing.
+
+    Drawn units that are all alike mean that the mismatch switch did not work, and fail.
+    """
     units = [float(match[3]) for match in UNIT.findall(log)]
     halves = [float(match[1]) for match in HALF.findall(log)]
     if len(units) != DACS * sum(GROUPS) or len(halves) != DACS:
         raise BlockError(f"dac_units listed {len(units)} units and {len(halves)} half units")
     units = np.array(units)
-    if not np.all(units > 0):
+    if not np.all(units > 0) or not np.all(np.array(halves) > 0):
         raise BlockError("dac_units listed a unit that is not positive")
+    if drawn and not np.ptp(units) > 0:
+        raise BlockError(f"dac_units listed {len(units)} identical units: the mismatch switch did not work")
     mean = units.mean()
     sigma = units.std(ddof=1) / mean
     # the kit draws a capacitor's error with a sigma inverse to the square root of its area, and so of its value
     half_sigma = sigma * math.sqrt(mean / np.mean(halves))
-    return mean * 1e15, sigma, half_sigma
+    return sigma, half_sigma
 
 
 def line_tables(log):
-    """Line levels in mV, the line's capacitance in fF and the reference's follow, from line_capacitance."""
+    """Line levels in mV, the line's capacitance in fF and the reference's follow, the reference's capacitance
+    at its stored level in fF, and a dac unit's capacitance to the line in fF, its capacitor and its strap,
+    from line_capacitance."""
     rows = [tuple(float(value) for value in match) for match in LEVEL.findall(log)]
     if len(rows) < 3:
         raise BlockError(f"line_capacitance listed {len(rows)} levels")
     levels, capacitance, follow = (tuple(column) for column in zip(*rows))
     if not all(later > earlier for earlier, later in zip(levels, levels[1:])) or not levels[0] < 0 < levels[-1]:
         raise BlockError("line_capacitance levels do not rise through the stored level")
-    return levels, capacitance, follow
+    found = figures(log)
+    reference = need(found, "stored_reference_ff", "line_capacitance")
+    unit = need(found, "dac_unit_ff", "line_capacitance")
+    if not reference > 0 or not unit > 0:
+        raise BlockError(f"line_capacitance gave the reference {reference} fF and a dac unit {unit} fF")
+    return levels, capacitance, follow, reference, unit
 
 
-def droop_rate(found):
-    """Line minus reference drift in mV a nanosecond, the larger of the full and empty lines, signed."""
-    worst = max((need(found, "signed_full_counts", "droop"), need(found, "signed_empty_counts", "droop")), key=abs)
-    return worst * need(found, "count_mv", "droop") / need(found, "window_ns", "droop")
+def droop_rates(found):
+    """Line minus reference drift in mV a nanosecond, signed, with all rows of weight 1 and with all of 0."""
+    count_mv, window_ns = need(found, "count_mv", "droop"), need(found, "window_ns", "droop")
+    if not count_mv > 0 or not window_ns > 0:
+        raise BlockError(f"droop printed a count of {count_mv} mV and a window of {window_ns} ns")
+    scale = count_mv / window_ns
+    return need(found, "signed_full_counts", "droop") * scale, need(found, "signed_empty_counts", "droop") * scale
 
 
 def spread(values):
+    """Mean and sigma of fixed-seed mismatch samples; samples that are all alike mean that the mismatch
+    switch did not work, and fail."""
     values = np.asarray(values, dtype=float)
     if values.size < 2 or not np.all(np.isfinite(values)):
         raise BlockError("a spread needs two finite values or more")
+    if not np.ptp(values) > 0:
+        raise BlockError(f"{values.size} identical samples: the mismatch switch did not work")
     return float(values.mean()), float(values.std(ddof=1))
 
 
@@ -72,7 +91,7 @@ class Runs:
         """Unit capacitors, with mismatch from a fixed seed, or nominal without one."""
         header = None if seed is None else with_mismatch(self.corner.header, seed)
         folder, _ = self.run("dac_units", "dac_units.sp", header)
-        return unit_capacitors((folder / "run.log").read_text())
+        return unit_capacitors((folder / "run.log").read_text(), drawn=seed is not None)
 
     def weights(self):
         """DAC groups 64 to 1 and the half unit in cell units, and the line's step for one cell unit in mV."""
@@ -93,9 +112,10 @@ class Runs:
         return need(found, "signed_shift_counts", "zero_rows") / need(found, "driven_rows", "zero_rows")
 
     def droop_mv_per_ns(self):
-        return droop_rate(self.run("droop", "droop.sp")[1])
+        return droop_rates(self.run("droop", "droop.sp")[1])
 
     def noise_mv(self):
+        """The preamplifier's input noise, an estimate from .noise without kT/C or the latch."""
         return need(self.run("noise", "noise.sp")[1], "input_noise_uv", "noise") / 1e3
 
     def input_offset_mv(self, seed):
