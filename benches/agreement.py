@@ -1,3 +1,4 @@
+import math
 import sys
 
 from benches.codes import MeasureError
@@ -57,8 +58,8 @@ def difference_error_counts(parameters, pattern, found):
 
 def largest(errors):
     """The error farthest from zero, either way."""
-    if not errors:
-        raise BlockError("no pattern was compared")
+    if not errors or not all(math.isfinite(error) for error in errors):
+        raise BlockError(f"the agreement needs a finite error for each pattern, not {errors}")
     return max(abs(error) for error in errors)
 
 

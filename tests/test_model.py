@@ -428,11 +428,12 @@ def test_largest_error_either_way(errors, worst):
     assert largest(errors) == pytest.approx(worst)
 
 
-def test_largest_of_no_pattern_fails():
+@pytest.mark.parametrize("errors", [[], [0.1, float("nan")], [float("nan"), 0.1]])
+def test_largest_of_no_pattern_or_an_unread_one_fails(errors):
     from benches.agreement import largest
 
     with pytest.raises(BlockError):
-        largest([])
+        largest(errors)
 
 
 @pytest.mark.parametrize("missing", ["line_stored_mv", "line_shared_mv"])
