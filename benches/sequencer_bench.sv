@@ -103,13 +103,14 @@ module sequencer_bench;
     endtask
 
     // reset assertion
-    // The check waits 0.1 ps, after the asynchronous reset has reached every register but before any
-    // CLK edge could move them.
+    // STORE, WIN, CODE and VALID are checked 0.1 ps after RST_N falls, before any CLK edge could move them.
+    // The trial path's registers reset at a CLK rise, so every output is checked from the first CLK rise with
+    // RST_N low, in check_edge.
     always @(negedge RST_N) begin
         #0.1;
         armed = 1;
-        if (!at_reset_values())
-            fail("outputs did not return to their reset values when RST_N fell");
+        if (!(STORE === 1'b1 && WIN === 1'b0 && CODE === 7'd0 && VALID === 1'b0))
+            fail("STORE, WIN, CODE or VALID did not take its reset value when RST_N fell");
         first_storage  = 0;
         last_fall      = -1;
         expected_fall  = -1;
@@ -143,7 +144,7 @@ module sequencer_bench;
 
         if (!RST_N) begin
             if (!at_reset_values())
-                fail("outputs left their reset values while RST_N was low");
+                fail("outputs not at their reset values at a CLK rise with RST_N low");
             return;
         end
         if (^{STORE, EN, HALF, STROBE_EN, WIN, DAC, CODE, VALID} === 1'bx)

@@ -53,7 +53,11 @@ module sequencer_reset;
     logic [19:0] outputs;
     logic [19:0] unknown = '0;
     bit          armed = 0;
+    bit          clocked = 0;
     integer      index;
+
+    // STORE, WIN, CODE and VALID, which take their reset values as soon as RST_N falls
+    localparam logic [19:0] HELD = {1'b1, 3'b000, 1'b1, 7'd0, 7'h7f, 1'b1};
 
     assign outputs = {STORE, EN, HALF, STROBE_EN, WIN, DAC, CODE, VALID};
 
@@ -68,17 +72,19 @@ module sequencer_reset;
         return "VALID";
     endfunction
 
-    task automatic look();
+    task automatic look(input logic [19:0] looked);
         integer bit_index;
         for (bit_index = 0; bit_index < 20; bit_index = bit_index + 1)
-            if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
+            if (looked[bit_index] && outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                 unknown[bit_index] = 1'b1;
     endtask
 
     // outputs 0.1 ps after every clock edge, reset edge and output change
+    // The registers of the trial path reset at a CLK rise, so every output is looked at from the first CLK
+    // rise with RST_N low, and before it only those that hold without CLK.
     always @(CLK or RST_N or outputs)
         if (armed)
-            #0.1 look();
+            #0.1 look(clocked ? '1 : HELD);
 
     initial begin
         // RST_N asserted before the first CLK edge, so that no register leaves X by an edge with RST_N unknown
@@ -87,8 +93,12 @@ module sequencer_reset;
         WE    = 0;
         #0.1;
         armed = 1;
-        look();
-        repeat (4)
+        look(HELD);
+        @(posedge CLK);
+        #0.1;
+        clocked = 1;
+        look('1);
+        repeat (3)
             @(posedge CLK);
         #2000;
         RST_N = 1;

@@ -23,6 +23,7 @@ module sequencer (
     logic       active_next;
     logic [6:0] decide;
     logic [6:0] settled;
+    logic [6:0] settled_reset;
     logic [1:0] reset_sync;
     logic       reset_n;
 
@@ -75,44 +76,55 @@ module sequencer (
             settled = DAC & ~(decide >> 1);
     end
 
+    // reset folded into the settled value
+    // The trial path's registers and the schedule's state take their reset values at a CLK rise while
+    // reset_n is low, so DAC, EN, HALF and STROBE_EN come straight from registers with nothing after Q. The
+    // select, decide, clears as soon as reset_n falls, so the reset enters only the settled value and CMP still
+    // passes one multiplexer to each DAC register.
+    assign settled_reset = settled | {7{!reset_n}};
+
     // The first storage counts from 2, the two edges that the release spent in the synchroniser, so it still
     // lasts sixteen cycles from the first edge after RST_N rises.
+    always_ff @(posedge CLK) begin
+        phase     <= reset_n ? phase_next : 4'd2;
+        first     <= !reset_n || first_next;
+
+        // trial path schedule
+        EN        <= reset_n && active_next && phase_next >= 4'd5 && phase_next <= 4'd13;
+        HALF      <= reset_n && active_next && phase_next >= 4'd5 && phase_next <= 4'd13;
+        STROBE_EN <= reset_n && active_next && phase_next >= 4'd6 && phase_next <= 4'd12;
+
+        // successive approximation
+        // CMP reaches the DAC register through one multiplexer. The bit that it decides is registered a
+        // cycle early, which holds because the phase moves by one in every decision cycle.
+        for (int bit_index = 0; bit_index < 7; bit_index++)
+            DAC[bit_index] <= decide[bit_index] ? !CMP : settled_reset[bit_index];
+    end
+
+    // controls that hold without CLK, and the select
+    // reset_n falls as soon as RST_N does, so WIN, STORE, CODE and VALID take their safe values at once and
+    // no write is granted while RST_N is low and CLK is stopped.
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
-            phase     <= 4'd2;
-            first     <= 1'b1;
             STORE     <= 1'b1;
-            EN        <= 1'b0;
-            HALF      <= 1'b0;
-            STROBE_EN <= 1'b0;
             WIN       <= 1'b0;
-            DAC       <= 7'b1111111;
-            decide    <= 7'd0;
             CODE      <= 7'd0;
             VALID     <= 1'b0;
+            decide    <= 7'd0;
         end else begin
-            phase     <= phase_next;
-            first     <= first_next;
+            // the bit that CMP decides at the next edge
+            decide    <= active_next && phase_next >= 4'd6 && phase_next <= 4'd12
+                       ? 7'b1000000 >> (phase_next - 4'd6) : 7'd0;
+            STORE     <= !active_next || phase_next <= 4'd3;
             WIN       <= hold_next;
 
-            // schedule
-            STORE     <= !active_next || phase_next <= 4'd3;
-            EN        <= active_next && phase_next >= 4'd5 && phase_next <= 4'd13;
-            HALF      <= active_next && phase_next >= 4'd5 && phase_next <= 4'd13;
-            STROBE_EN <= active_next && phase_next >= 4'd6 && phase_next <= 4'd12;
-            VALID     <= active_next && phase_next == 4'd14;
-
             // result one edge after bit 0
-            if (active_next && phase_next == 4'd14)
+            // Outside the first storage only a conversion reaches phase 13, since WIN holds the phase at 0, so
+            // the result needs no next-state logic. WE, which the host may change up to half a period after the
+            // edge, then stays off the path to the eight result registers.
+            VALID     <= !first && phase == 4'd13;
+            if (!first && phase == 4'd13)
                 CODE <= ~DAC;
-
-            // successive approximation
-            // CMP reaches the DAC register through one multiplexer. The bit that it decides is registered a
-            // cycle early, which holds because the phase moves by one in every decision cycle.
-            for (int bit_index = 0; bit_index < 7; bit_index++)
-                DAC[bit_index] <= decide[bit_index] ? !CMP : settled[bit_index];
-            decide <= active_next && phase_next >= 4'd6 && phase_next <= 4'd12
-                    ? 7'b1000000 >> (phase_next - 4'd6) : 7'd0;
         end
     end
 
