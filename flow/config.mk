@@ -17,6 +17,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
+# The repair sees the slow corner's output limit alone, and the fast corner's is the tighter share of its
+# clock-to-Q, so the slow corner is repaired with a margin that the fast one keeps.
+export SETUP_SLACK_MARGIN = 0.1
 
 # registers
 # Map the registers that reset to 1 onto reset flops with inverters, because the kit's set flops are the

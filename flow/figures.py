@@ -33,8 +33,12 @@ def factor_of_clock_to_q(name, text):
 
 
 def bench_figures(text):
-    """The factors of the corner's clock-to-Q that give sequencer_output_ns and cmp_setup_ns."""
-    return factor_of_clock_to_q("sequencer_output_ns", text), factor_of_clock_to_q("cmp_setup_ns", text)
+    """The factors of the corner's clock-to-Q that give sequencer_output_ns, cmp_setup_ns and storage_output_ns."""
+    return (
+        factor_of_clock_to_q("sequencer_output_ns", text),
+        factor_of_clock_to_q("cmp_setup_ns", text),
+        factor_of_clock_to_q("storage_output_ns", text),
+    )
 
 
 def clock_to_q(limits, role):
@@ -50,11 +54,12 @@ def clock_to_q(limits, role):
 
 
 def figures(bench_text, limits_text):
-    output, setup = bench_figures(bench_text)
+    output, setup, storage = bench_figures(bench_text)
     limits = tomllib.loads(limits_text)
     return {
         "output_factor": output,
         "cmp_setup_factor": setup,
+        "storage_output_factor": storage,
         "clock_to_q_slow_ns": clock_to_q(limits, "slow"),
         "clock_to_q_fast_ns": clock_to_q(limits, "fast"),
     }

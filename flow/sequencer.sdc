@@ -6,7 +6,7 @@ if {![info exists ::env(DULMAC_ROOT)]} {
 }
 set root $::env(DULMAC_ROOT)
 set figures [exec python3 $root/flow/figures.py]
-foreach name {output_factor cmp_setup_factor clock_to_q_slow_ns clock_to_q_fast_ns} {
+foreach name {output_factor cmp_setup_factor storage_output_factor clock_to_q_slow_ns clock_to_q_fast_ns} {
   if {![dict exists $figures $name]} {
     error "sequencer.sdc: flow/figures.py gave no $name"
   }
@@ -24,6 +24,7 @@ if {[llength [get_libs -quiet *__ss_*]] > 0} {
 }
 set output_ns [expr {[dict get $figures output_factor] * $clock_to_q}]
 set cmp_setup_ns [expr {[dict get $figures cmp_setup_factor] * $clock_to_q}]
+set storage_output_ns [expr {[dict get $figures storage_output_factor] * $clock_to_q}]
 
 # clock
 create_clock -name CLK -period $period [get_ports CLK]
@@ -56,11 +57,19 @@ set_input_delay -clock CLK 0 [get_ports RST_N]
 set_max_delay -ignore_clock_latency -from [get_ports RST_N] $period
 set_false_path -hold -from [get_ports RST_N]
 
-# controls to the column
-set controls [get_ports {STORE EN HALF STROBE_EN WIN DAC[*]}]
+# controls of the trial path
+set controls [get_ports {EN HALF STROBE_EN DAC[*]}]
 set_output_delay -clock CLK -max [expr {$period - $output_ns}] $controls
 # The column has no hold requirement on its controls, so 0 only keeps them from changing before the edge.
 set_output_delay -clock CLK -min 0 $controls
+
+# storage controls
+# STORE and WIN are off the trial path. STORE need only fall before the first trial's controls move, and WIN
+# at the limit of STORE keeps four full storage cycles after a grant, so both are held to the bench's
+# storage_output_ns, about half the period of the fastest clock at the corner.
+set storage [get_ports {STORE WIN}]
+set_output_delay -clock CLK -max [expr {$period - $storage_output_ns}] $storage
+set_output_delay -clock CLK -min 0 $storage
 
 # result to the host
 # The host registers CODE and VALID at the next CLK rise, and keeps half a period for its wiring and setup.
