@@ -10,14 +10,19 @@ from flow.figures import BENCH, LIMITS, FigureError, figures as read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = Path("sky130hd") / "sequencer" / "base"
-CONTROLS = ["STORE", "EN", "HALF", "STROBE_EN", "WIN"] + [f"DAC[{bit}]" for bit in range(7)]
+# controls of the trial path, held to sequencer_output_ns, and of storage, held to storage_output_ns
+TRIAL_CONTROLS = ["EN", "HALF", "STROBE_EN"] + [f"DAC[{bit}]" for bit in range(7)]
+STORAGE_CONTROLS = ["STORE", "WIN"]
+CONTROLS = TRIAL_CONTROLS + STORAGE_CONTROLS
+RESET_PORT = "RST_N"
 
 # corners timed one at a time: the flow's Liberty variable and the kit's extraction rules
 CORNERS = {"slow": ("SLOW_LIB_FILES", "max"), "fast": ("FAST_LIB_FILES", "min")}
 RULES = "sky130A/libs.tech/openlane/rules.openrcx.sky130A.{}.calibre"
 
 # sections of the corner report, as flow/corner.tcl heads them
-SECTIONS = ["check_setup", "worst setup", "worst hold", "electrical", "controls", "comparator", "setup", "hold"]
+SECTIONS = ["check_setup", "worst setup", "worst hold", "electrical", "controls", "comparator", "setup", "hold",
+            "netlist"]
 
 # the flow's counts in 6_finish.rpt
 FINISH_COUNTS = [
@@ -129,10 +134,64 @@ def control_delays(text):
     return delays
 
 
-def worst_delay(delays):
-    """The port of the longest clock-to-output, its delay and its limit."""
-    name = max(delays, key=lambda port: delays[port][0])
+def worst_control(delays, names):
+    """Of the named ports, the one with the least slack to its limit, its delay and its limit."""
+    name = min(names, key=lambda port: delays[port][1] - delays[port][0])
     return name, *delays[name]
+
+
+NETLIST_PORT = re.compile(r"port (\S+) (input|output) (\S+)")
+NETLIST_PIN = re.compile(r"pin (\S+) (\S+) (\S+) (input|output) (\S+) (register|logic)")
+
+
+def reset_register_pins(text, port=RESET_PORT):
+    """Register pins that the port reaches in the netlist section, through logic cells and never through a register.
+
+    Each line is 'port NAME DIRECTION NET' or 'pin INSTANCE CELL PIN DIRECTION NET KIND', KIND being register or
+    logic.
+    """
+    starts = []
+    loads = {}
+    drives = {}
+    kinds = {}
+    for line in text.split("\n"):
+        line = line.strip()
+        if not line:
+            continue
+        found = NETLIST_PORT.fullmatch(line)
+        if found:
+            name, direction, net = found.groups()
+            if name == port:
+                if direction != "input":
+                    raise ReportError(f"netlist: {port} is an {direction}")
+                starts.append(net)
+            continue
+        found = NETLIST_PIN.fullmatch(line)
+        if not found:
+            raise ReportError(f"netlist: line cannot be read: {line!r}")
+        instance, cell, pin, direction, net, kind = found.groups()
+        if kinds.setdefault(instance, (cell, kind)) != (cell, kind):
+            raise ReportError(f"netlist: {instance} is listed as two cells")
+        if direction == "input":
+            loads.setdefault(net, []).append(f"{instance}/{pin}")
+        else:
+            drives.setdefault(instance, []).append(net)
+    if len(starts) != 1:
+        raise ReportError(f"netlist: {len(starts)} ports {port} in place of one")
+    reached = set()
+    seen = set(starts)
+    nets = list(starts)
+    while nets:
+        for load in loads.get(nets.pop(), []):
+            instance = load.rsplit("/", 1)[0]
+            if kinds[instance][1] == "register":
+                reached.add(load)
+                continue
+            for net in drives.get(instance, []):
+                if net not in seen:
+                    seen.add(net)
+                    nets.append(net)
+    return sorted(reached)
 
 
 def path_slack(text):
@@ -230,20 +289,30 @@ def main():
         )
         figures = {}
         summary = [f"flow: {wall:.0f} s of wall time, {cpu:.0f} s of CPU time"]
+        reset_pins = {}
         for corner in CORNERS:
             parts = time_corner(work, corner)
             # Each corner's own slew, capacitance and fanout violators count as well as the flow's.
             violations += electrical_violations(parts["electrical"])
             figures[f"setup_slack_{corner}_ns"] = worst_slack(parts["worst setup"], "max")
             figures[f"hold_slack_{corner}_ns"] = worst_slack(parts["worst hold"], "min")
-            port, delay, limit = worst_delay(control_delays(parts["controls"]))
+            delays = control_delays(parts["controls"])
             comparator = path_slack(parts["comparator"])
             cmp_setup_ns = given["cmp_setup_factor"] * given[f"clock_to_q_{corner}_ns"]
-            summary.append(f"{corner}: worst clock-to-output {delay:.3f} ns at {port}, limit {limit:.3f} ns")
+            reset_pins[corner] = reset_register_pins(parts["netlist"])
+            for kind, names in (("trial", TRIAL_CONTROLS), ("storage", STORAGE_CONTROLS)):
+                port, delay, limit = worst_control(delays, names)
+                summary.append(
+                    f"{corner}: {kind} controls, worst clock-to-output {delay:.3f} ns at {port},"
+                    f" limit {limit:.3f} ns, slack {limit - delay:.3f} ns"
+                )
             summary.append(
                 f"{corner}: CMP path slack {comparator:.3f} ns with cmp_setup_ns {cmp_setup_ns:.3f} ns,"
                 f" smallest cmp_setup_ns {cmp_setup_ns - comparator:.3f} ns"
             )
+        if reset_pins["slow"] != reset_pins["fast"]:
+            raise ReportError("the two corners' netlists differ in the pins that RST_N reaches")
+        summary.append(f"{RESET_PORT} reaches {', '.join(reset_pins['slow']) or 'no register pin'}")
     except (ReportError, FigureError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -253,6 +322,7 @@ def main():
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {figures[f'setup_slack_{corner}_ns']}")
         print(f"hold_slack_{corner}_ns = {figures[f'hold_slack_{corner}_ns']}")
+    print(f"reset_register_pins = {len(reset_pins['slow'])}")
     return 0
 
 

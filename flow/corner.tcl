@@ -17,6 +17,34 @@ extract_parasitics -ext_model_file $::env(CORNER_RULES)
 write_spef $::env(CORNER_SPEF)
 read_spef $::env(CORNER_SPEF)
 
+# netlist
+# Every signal pin of the routed netlist with its net, and whether its cell is a register, so that the bench
+# can trace where RST_N reaches.
+proc netlist {} {
+  set block [ord::get_db_block]
+  foreach bterm [$block getBTerms] {
+    set net [$bterm getNet]
+    if {$net eq "NULL" || [$bterm getSigType] ni {SIGNAL CLOCK}} {
+      continue
+    }
+    puts [join [list port [$bterm getName] [string tolower [$bterm getIoType]] [$net getName]]]
+  }
+  foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    set kind [expr {[$master isSequential] ? "register" : "logic"}]
+    foreach iterm [$inst getITerms] {
+      set net [$iterm getNet]
+      set mterm [$iterm getMTerm]
+      if {$net eq "NULL" || [$mterm getSigType] ni {SIGNAL CLOCK}} {
+        continue
+      }
+      set fields [list pin [$inst getName] [$master getName] [$mterm getName]]
+      lappend fields [string tolower [$mterm getIoType]] [$net getName] $kind
+      puts [join $fields]
+    }
+  }
+}
+
 # reports
 proc reports {} {
   set controls [get_ports {STORE EN HALF STROBE_EN WIN DAC[*]}]
@@ -37,6 +65,8 @@ proc reports {} {
   report_checks -path_delay max -group_path_count 3 -fields {slew cap input_pins} -digits 4
   puts "hold"
   report_checks -path_delay min -group_path_count 3 -fields {slew cap input_pins} -digits 4
+  puts "netlist"
+  netlist
 }
 tee -quiet -file $::env(CORNER_REPORT) reports
 exit

@@ -29,20 +29,80 @@ def test_known_corner_figures():
     assert bench.worst_slack(parts["worst setup"], "max") == pytest.approx(-0.042)
     assert bench.worst_slack(parts["worst hold"], "min") == pytest.approx(0.1375)
     assert bench.electrical_violations(parts["electrical"]) == 0
-    assert bench.worst_delay(bench.control_delays(parts["controls"])) == ("DAC[6]", 1.26, 1.295)
+    delays = bench.control_delays(parts["controls"])
+    assert bench.worst_control(delays, bench.TRIAL_CONTROLS) == ("DAC[6]", 1.26, 1.295)
+    assert bench.worst_control(delays, bench.STORAGE_CONTROLS) == ("STORE", 1.19, 3.08)
     assert bench.path_slack(parts["comparator"]) == pytest.approx(-0.042)
 
 
-def test_worst_delay_in_either_order():
+def test_worst_control_in_either_order():
     controls = corner_sections()["controls"]
     lines = controls.split("\n")
     rows = [line for line in lines if "(output)" in line]
     others = [line for line in lines if "(output)" not in line]
     reversed_table = "\n".join(others + rows[::-1])
-    assert bench.worst_delay(bench.control_delays(reversed_table)) == ("DAC[6]", 1.26, 1.295)
-    # the longest delay moved to the last row of the first order
+    assert bench.worst_control(bench.control_delays(reversed_table), bench.TRIAL_CONTROLS) == ("DAC[6]", 1.26, 1.295)
+    assert bench.worst_control(bench.control_delays(reversed_table), bench.STORAGE_CONTROLS) == ("STORE", 1.19, 3.08)
+    # the least slack moved to the last row of the first order
     moved = controls.replace("1.2950    1.1500    0.1450", "1.2950    1.2700    0.0250")
-    assert bench.worst_delay(bench.control_delays(moved)) == ("STROBE_EN", 1.27, 1.295)
+    assert bench.worst_control(bench.control_delays(moved), bench.TRIAL_CONTROLS) == ("STROBE_EN", 1.27, 1.295)
+    moved = controls.replace("3.0800    1.1800    1.9000", "3.0800    1.2000    1.8800")
+    assert bench.worst_control(bench.control_delays(moved), bench.STORAGE_CONTROLS) == ("WIN", 1.2, 3.08)
+
+
+def test_worst_control_is_the_least_slack_not_the_longest_delay():
+    delays = bench.control_delays(corner_sections()["controls"])
+    # STORE's delay is the longest, but its limit is larger
+    delays["STORE"] = (1.28, 3.08)
+    assert bench.worst_control(delays, bench.CONTROLS) == ("DAC[6]", 1.26, 1.295)
+    delays["STORE"] = (3.07, 3.08)
+    assert bench.worst_control(delays, bench.CONTROLS) == ("STORE", 3.07, 3.08)
+
+
+def test_known_reset_register_pins():
+    netlist = corner_sections()["netlist"]
+    # the first synchroniser flop through a hold buffer, the second directly; reset_n is behind a register
+    assert bench.reset_register_pins(netlist) == [
+        "reset_sync\\[0\\]$_DFF_PN0_/RESET_B",
+        "reset_sync\\[1\\]$_DFF_PN0_/RESET_B",
+    ]
+
+
+def test_reset_register_pins_without_the_synchroniser():
+    netlist = corner_sections()["netlist"]
+    # RST_N in place of reset_n reaches STORE's reset pin, and DAC[0]'s data pin through the nand2
+    unsynchronised = netlist.replace(" input reset_n ", " input RST_N ")
+    assert len(bench.reset_register_pins(unsynchronised)) == 5
+    assert "DAC\\[0\\]$_DFF_P_/D" in bench.reset_register_pins(unsynchronised)
+    assert "STORE$_DFF_PN0_/RESET_B" in bench.reset_register_pins(unsynchronised)
+    # no register reached
+    cut = netlist.replace("RESET_B input net1", "RESET_B input one").replace("RESET_B input RST_N", "RESET_B input one")
+    assert bench.reset_register_pins(cut) == []
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("port RST_N input RST_N\n", ""),
+        ("port RST_N input RST_N\n", "port RST_N input RST_N\nport RST_N input net1\n"),
+        ("port RST_N input RST_N", "port RST_N output RST_N"),
+        ("pin hold1 sky130_fd_sc_hd__dlygate4sd3_1 A input RST_N logic", "pin hold1 A input RST_N logic"),
+        ("D input reset_sync\\[0\\] register", "D inout reset_sync\\[0\\] register"),
+        ("D input _12_ register", "D input _12_ logic"),
+        ("pin tie sky130_fd_sc_hd__conb_1 HI output one logic", "pin tie sky130_fd_sc_hd__conb_1 HI output one"),
+    ],
+)
+def test_garbled_netlist_fails(old, new):
+    netlist = corner_sections()["netlist"]
+    assert old in netlist
+    with pytest.raises(ReportError, match="netlist"):
+        bench.reset_register_pins(netlist.replace(old, new, 1))
+
+
+def test_missing_netlist_section_fails():
+    text = case("corner.rpt")
+    with pytest.raises(ReportError, match="sections"):
+        bench.sections(text[: text.index("netlist\n")])
 
 
 def test_electrical_violators_counted():
@@ -108,9 +168,13 @@ def test_garbled_flow_reports_fail():
         bench.finish_violations(case("finish.rpt") + "max cap violation count 0\n")
 
 
+STORAGE = ".param storage_output_ns={4.4*logic_clock_to_q_ns}\n"
+
+
 def test_figures_read_once():
-    text = ".param cmp_setup_ns={0.8*logic_clock_to_q_ns}\n.param sequencer_output_ns={1.85*logic_clock_to_q_ns}\n"
-    assert figures.bench_figures(text) == (1.85, 0.8)
+    text = (".param cmp_setup_ns={0.8*logic_clock_to_q_ns}\n.param sequencer_output_ns={1.85*logic_clock_to_q_ns}\n"
+            + STORAGE)
+    assert figures.bench_figures(text) == (1.85, 0.8, 4.4)
     limits = (
         '[[corner]]\nname = "slow"\nprocess = "ss"\nparams = {logic_clock_to_q_ns = 0.7}\n'
         '[[corner]]\nname = "fast"\nprocess = "ff"\nparams = {logic_clock_to_q_ns = 0.22}\n'
@@ -118,17 +182,25 @@ def test_figures_read_once():
     values = figures.figures(text, limits)
     assert values["clock_to_q_slow_ns"] == 0.7 and values["clock_to_q_fast_ns"] == 0.22
     assert values["cmp_setup_factor"] == 0.8
+    assert values["storage_output_factor"] == 4.4
 
 
 def test_missing_figure_fails():
     with pytest.raises(figures.FigureError, match="cmp_setup_ns"):
-        figures.bench_figures(".param sequencer_output_ns={1.85*logic_clock_to_q_ns}\n")
+        figures.bench_figures(".param sequencer_output_ns={1.85*logic_clock_to_q_ns}\n" + STORAGE)
     with pytest.raises(figures.FigureError, match="factor"):
-        figures.bench_figures(".param cmp_setup_ns={0.8*logic_clock_to_q_ns}\n.param sequencer_output_ns = 1.3\n")
+        figures.bench_figures(
+            ".param cmp_setup_ns={0.8*logic_clock_to_q_ns}\n.param sequencer_output_ns = 1.3\n" + STORAGE)
     with pytest.raises(figures.FigureError, match="cmp_setup_ns"):
-        figures.bench_figures(".param cmp_setup_ns = 0.15\n.param sequencer_output_ns={1.85*logic_clock_to_q_ns}\n")
+        figures.bench_figures(
+            ".param cmp_setup_ns = 0.15\n.param sequencer_output_ns={1.85*logic_clock_to_q_ns}\n" + STORAGE)
+    with pytest.raises(figures.FigureError, match="storage_output_ns"):
+        figures.bench_figures(
+            ".param cmp_setup_ns={0.8*logic_clock_to_q_ns}\n.param sequencer_output_ns={1.85*logic_clock_to_q_ns}\n"
+            ".param storage_output_ns=3.125\n")
     with pytest.raises(figures.FigureError, match="process ff"):
         figures.figures(
-            ".param cmp_setup_ns={0.8*logic_clock_to_q_ns}\n.param sequencer_output_ns={1.85*logic_clock_to_q_ns}\n",
+            ".param cmp_setup_ns={0.8*logic_clock_to_q_ns}\n.param sequencer_output_ns={1.85*logic_clock_to_q_ns}\n"
+            + STORAGE,
             '[[corner]]\nname = "slow"\nprocess = "ss"\nparams = {logic_clock_to_q_ns = 0.7}\n',
         )
