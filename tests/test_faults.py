@@ -31,6 +31,7 @@ def test_patch_says_it_is_a_test_bug(patch):
                                            ("unit_contact.patch", "layout/array.py"),
                                            ("code_edge.patch", "rtl/sequencer.sv"),
                                            ("code_reset.patch", "rtl/sequencer.sv"),
+                                           ("no_synchroniser.patch", "rtl/sequencer.sv"),
                                            ("half_unit.patch", "cells/dac.spice")])
 def test_patch_applies_cleanly(tmp_path, patch, target):
     folder = copy_of(tmp_path, target)
@@ -72,14 +73,14 @@ def test_unit_contact_patch_leaves_out_one_contact(tmp_path):
 
 def test_code_edge_patch_loads_code_on_the_edge_that_registers_bit_0(tmp_path):
     before, after = patched(tmp_path, "rtl/sequencer.sv", "code_edge.patch")
-    load = "if (active_next && phase_next == 4'd{})\n                CODE <= ~DAC;"
-    assert before.count(load.format(14)) == 1 and load.format(13) not in before
-    assert after.count(load.format(13)) == 1 and load.format(14) not in after
-    # bit 0 is decided on the edge into phase 13, and VALID stays on the edge into phase 14
+    load = "if (!first && phase == 4'd{})\n                CODE <= ~DAC;"
+    assert before.count(load.format(13)) == 1 and load.format(12) not in before
+    assert after.count(load.format(12)) == 1 and load.format(13) not in after
+    # bit 0 is decided on the edge out of phase 12, and VALID stays on the edge out of phase 13
     assert "? 7'b1000000 >> (phase_next - 4'd6) : 7'd0;" in after
-    assert "VALID     <= active_next && phase_next == 4'd14;" in after
+    assert "VALID     <= !first && phase == 4'd13;" in after
     changed = [line for line in after.split("\n") if line not in before.split("\n")]
-    assert len(changed) == 2 and len(after.split("\n")) == len(before.split("\n"))
+    assert len(changed) == 1 and len(after.split("\n")) == len(before.split("\n"))
 
 
 def test_code_reset_patch_leaves_code_out_of_the_reset(tmp_path):
@@ -87,3 +88,10 @@ def test_code_reset_patch_leaves_code_out_of_the_reset(tmp_path):
     removed = [line for line in before if line not in after]
     assert removed == ["            CODE      <= 7'd0;"]
     assert len(before) - len(after) == 1
+
+
+def test_no_synchroniser_patch_takes_the_reset_straight_from_rst_n(tmp_path):
+    before, after = patched(tmp_path, "rtl/sequencer.sv", "no_synchroniser.patch")
+    assert "reset_sync" in before and "reset_sync" not in after
+    assert "assign reset_n = RST_N;" in after
+    assert "phase     <= reset_n ? phase_next : 4'd0;" in after

@@ -80,6 +80,13 @@ def test_code_left_out_of_the_reset_is_counted(tmp_path):
     assert text.split("\n")[:7] == [f"unknown: CODE[{bit}]" for bit in range(6, -1, -1)]
 
 
+def test_logic_benches_cannot_see_the_synchroniser_removed(tmp_path):
+    # Icarus has no recovery time, so only the flow's reset_register_pins sees this fault.
+    source = patched_sequencer(tmp_path, "no_synchroniser.patch")
+    assert sequencer.read_figure(sequencer.simulate("sequencer_bench", tmp_path / "run", source), "sequencer_bench") == 0
+    assert sequencer.read_figure(sequencer.simulate("sequencer_reset", tmp_path / "run", source), "sequencer_reset") == 0
+
+
 def test_missing_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert sequencer.main() != 0
