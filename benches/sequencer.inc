@@ -7,9 +7,9 @@ asequencer_input [clk rst_n we] [sequencer_clk sequencer_rst_n sequencer_we] seq
 * The delay is cmp_setup_ns plus the clock bridge's 10 ps, so a CMP edge that crosses later than cmp_setup_ns
 * before the CLK crossing reaches the register after the clock and is missed. The routed sequencer's CMP path
 * (the CMP port and its seven gate loads, one multiplexer to the register and its setup, less the clock
-* tree's latency) needs 0.42 to 0.50 ns at the slow corner and 0.05 ns at the fast in the flow bench, 0.6 to
-* 0.71 and 0.22 times the register's clock-to-Q. The figure scales with the clock-to-Q as sequencer_output_ns
-* does, 0.56 ns at the slow corner and 0.26 ns at tt.
+* tree's latency) needs 0.26 ns at the slow corner and none at the fast in the flow bench, 0.38 times the
+* register's clock-to-Q at most. The figure scales with the clock-to-Q as sequencer_output_ns does, 0.56 ns at
+* the slow corner and 0.26 ns at tt.
 .param cmp_setup_ns={0.8*logic_clock_to_q_ns}
 asequencer_compare [cmp_l] [sequencer_cmp] sequencer_setup
 .model sequencer_setup adc_bridge (in_low={vdd/2} in_high={vdd/2}

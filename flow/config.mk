@@ -17,8 +17,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
-# The repair sees the slow corner's output limit alone, and the fast corner's is the tighter share of its
-# clock-to-Q, so the slow corner is repaired with a margin that the fast one keeps.
+# The repair sees only the slow corner's output limits, and the routed controls fill a larger share of the
+# limit at the fast corner, so the slow corner is repaired with a margin that carries to the fast one.
 export SETUP_SLACK_MARGIN = 0.1
 
 # registers
