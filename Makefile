@@ -28,9 +28,9 @@ pictures: gds
 stimulus:
 	$(PYTHON) -m benches.make_stimulus
 
-# the column converting the pattern set at tt, with the codes read
+# the column converting the pattern set back to back at tt, with the codes read
 patterns: rtl gds
-	$(SIGNOFF) sim signoff/dulmac.toml patterns --corner tt --at clock_mhz=160
+	$(SIGNOFF) sim signoff/dulmac.toml pattern_set --corner tt --at clock_mhz=160 --samples 0
 
 # the sequencer's self-checking bench and reset test in Icarus, with each failure on stderr
 sequencer-bench:
@@ -56,7 +56,7 @@ every-count: rtl gds
 	$(SIGNOFF) sim benches/sweeps.toml every_count --corner ss_cold,sf_cold,ss_cold_cap_low -j $(JOBS) --out build/sweeps/every_count
 
 mismatch-sweep: rtl gds
-	$(SIGNOFF) sim benches/sweeps.toml pattern_samples --corner ss_cold -j $(JOBS) --out build/sweeps/mismatch
+	$(SIGNOFF) sim benches/sweeps.toml pattern_set_samples --corner ss_cold -j $(JOBS) --out build/sweeps/mismatch
 
 # block benches at the crossings of benches/crossed.toml, outside CI, two runs at a time
 CROSSINGS = ss_fast_supply_hot,ff_slow_supply_cold,ff_slow_supply_hot,sf_fast_supply_cold,fs_slow_supply_hot,ss_passives_low,ff_passives_high
@@ -69,10 +69,8 @@ crossed: gds
 	done; exit $$status
 
 # doc/conversion.png, doc/model_codes.png and doc/offset.png, committed, from runs under build/plots
-# The pattern run judges zero_weight_bottom and zero_weight_top on pattern 3, whose plates of weight 1 the rows
-# leave out, so its exit status is ignored; doc/plots.py fails on a missing waveform.
 plots: rtl gds
-	-$(SIGNOFF) sim signoff/dulmac.toml patterns --corner ss_cold --at pattern=3 --at clock_mhz=160 --samples 0 \
-		--out build/plots/patterns
+	$(SIGNOFF) sim signoff/dulmac.toml pattern_set --corner ss_cold --at clock_mhz=160 --samples 0 \
+		--out build/plots/pattern_set
 	$(SIGNOFF) sim signoff/dulmac.toml model --corner ss_cold --samples 0 --out build/plots/model
 	$(PYTHON) doc/plots.py build/plots

@@ -5,11 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.make_stimulus import (EVERY_COUNT_CHUNK, ROWS, SUPPLY_EDGE_NS, SUPPLY_STEP_MV, SUPPLY_STEPS, first_weights,
-                                   hard_counts, pattern_counts, supply_step_periods)
+from benches.make_stimulus import (CYCLES_PER_CONVERSION, EVERY_COUNT_CHUNK, PATTERN_SET_ORDER, ROWS, SUPPLY_EDGE_NS,
+                                   SUPPLY_STEP_MV, SUPPLY_STEPS, VALID_PHASE, hard_counts, pattern_set_counts,
+                                   supply_step_periods)
 
-CYCLES_PER_CONVERSION = 16
 VALID_TO_START_CYCLES = 14
+# the search, from the CLK rise that drives the rows (phase 5) to the one that registers bit 0 (phase 13)
+SEARCH_PHASES = (5, 13)
+# patterns whose driven rows 1 and 62 hold a weight of 0, and those rows' bottom plates
+ZERO_WEIGHT_PATTERNS = (1, 2, 6)
+BOTTOM_PLATES = ("v(xcolumn.xarray.xcell1_bot)", "v(xcolumn.xarray.xcell62_bot)")
 CODE_BITS = 7
 # a step of the analog supply is read within this of its plan, and so is the sum of all its moves
 SUPPLY_TOLERANCE_MV = 1
@@ -129,6 +134,43 @@ def supply_steps(table, vdd, planned):
     return steps
 
 
+def search_windows(table, vdd, valid_rises):
+    """Start and end of each conversion's search, counted in CLK rises back from the rise that raised its VALID."""
+    clock = rising_edges(table["time"], table["v(clk)"], vdd / 2)
+    windows = []
+    for rise in valid_rises:
+        valid_edge = int(np.searchsorted(clock, rise)) - 1
+        first, last = (valid_edge - VALID_PHASE + phase for phase in SEARCH_PHASES)
+        if first < 0:
+            raise MeasureError(f"VALID at {rise * 1e9:.2f} ns comes before a whole search")
+        windows.append((clock[first], clock[last]))
+    return windows
+
+
+def plate_extremes(table, windows, names=BOTTOM_PLATES):
+    """Lowest and highest of the named plates within the windows, in mV."""
+    time = table["time"]
+    lows, highs = [], []
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"no samples from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        for name in names:
+            if name not in table:
+                raise MeasureError(f"the run recorded no {name}")
+            lows.append(float(np.min(table[name][inside])))
+            highs.append(float(np.max(table[name][inside])))
+    return 1000 * min(lows), 1000 * max(highs)
+
+
+def pattern_set_plates(table, vdd, valid_rises):
+    """Bottom-plate extremes over the searches of the zero-weight patterns, the conversions after the count of 27
+    in PATTERN_SET_ORDER."""
+    windows = search_windows(table, vdd, valid_rises)
+    chosen = [windows[1 + PATTERN_SET_ORDER.index(pattern)] for pattern in ZERO_WEIGHT_PATTERNS]
+    return plate_extremes(table, chosen)
+
+
 def whole_parameter(deck, name, stop):
     """The whole number that signoff set last for name in the run's deck, from 0 to stop - 1; the last .param wins."""
     found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$", Path(deck).read_text())
@@ -144,13 +186,9 @@ def whole_parameter(deck, name, stop):
     return whole
 
 
-def pattern_of(deck):
-    return whole_parameter(deck, "pattern", len(pattern_counts()))
-
-
 def expected_codes(bench, folder, root):
-    if bench == "patterns":
-        return [sum(first_weights()), pattern_counts()[pattern_of(folder / "run.sp")]]
+    if bench == "pattern_set":
+        return pattern_set_counts()
     if bench == "random":
         path = root / "benches" / "random_expected.txt"
         if not path.is_file():
@@ -179,9 +217,13 @@ def main(argv):
     expected = expected_codes(bench, folder, root)
     codes, rises = codes_at_valid(table, vdd)
     print("codes read: " + " ".join(map(str, codes)) + "; expected: " + " ".join(map(str, expected)))
-    if bench == "patterns":
-        for name, code in zip(("first_code", "pattern_code"), codes):
-            print(f"{name} = {code}")
+    if bench == "pattern_set":
+        # each code is checked against its own count, so a missing or extra code fails the run
+        if len(codes) != len(expected) or len(rises) != len(expected):
+            raise MeasureError(f"{len(codes)} codes and {len(rises)} VALID pulses read, not {len(expected)}")
+        lowest, highest = pattern_set_plates(table, vdd, rises)
+        print(f"lowest_bottom_mv = {lowest:.3f}")
+        print(f"highest_bottom_mv = {highest:.3f}")
     if bench == "supply_step":
         steps = supply_steps(table, vdd, supply_step_periods())
         print("analog supply steps read: " + " ".join(f"{step:+.2f}" for step in steps) + " mV")

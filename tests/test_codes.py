@@ -96,20 +96,19 @@ def test_store_pulses_twice_as_often_are_counted(tmp_path):
     assert codes.falling_edges_within(table, "v(store_l)", VDD, window) == 8
 
 
-def test_pattern_taken_from_the_last_param(tmp_path):
+def test_parameter_taken_from_the_last_param(tmp_path):
     deck = tmp_path / "run.sp"
-    deck.write_text(".param pattern=2\n.param clock_mhz=160\nx1 a b c\n.param pattern=4\n")
-    assert codes.pattern_of(deck) == 4
-    assert codes.expected_codes("patterns", tmp_path, tmp_path) == [27, 63]
+    deck.write_text(".param first=2\n.param clock_mhz=160\nx1 a b c\n.param first=4\n")
+    assert codes.whole_parameter(deck, "first", 65) == 4
 
 
-@pytest.mark.parametrize("text", [".param pattern=9\n", ".param clock_mhz=160\n", ".param pattern=3.5\n",
-                                  ".param pattern=three\n"])
-def test_pattern_outside_the_set_fails(tmp_path, text):
+@pytest.mark.parametrize("text", [".param first=65\n", ".param clock_mhz=160\n", ".param first=3.5\n",
+                                  ".param first=three\n"])
+def test_parameter_outside_its_range_fails(tmp_path, text):
     deck = tmp_path / "run.sp"
     deck.write_text(text)
     with pytest.raises(codes.MeasureError):
-        codes.pattern_of(deck)
+        codes.whole_parameter(deck, "first", 65)
 
 
 def test_missing_file_fails(tmp_path):
@@ -145,10 +144,10 @@ def test_main_prints_errors(tmp_path, monkeypatch, capsys):
     assert "errors = 1" in capsys.readouterr().out
 
 
-def test_pattern_written_as_a_real_number(tmp_path):
+def test_parameter_written_as_a_real_number(tmp_path):
     deck = tmp_path / "run.sp"
-    deck.write_text(".param pattern=3.0\n")
-    assert codes.pattern_of(deck) == 3
+    deck.write_text(".param first=13.0\n")
+    assert codes.whole_parameter(deck, "first", 65) == 13
 
 
 def test_every_count_chunk_from_first(tmp_path):
@@ -246,3 +245,123 @@ def test_main_fails_when_the_supply_stands_still(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(codes.MeasureError):
         codes.main(["codes", "supply_step"])
+
+
+SET_DELAY = 1.2e-9
+SET_ZERO = 13
+SET_SPACING = 19
+
+
+def set_run(path, values, dips=(), valid_falls=True):
+    """A pattern-set run: CLK from 0, conversion k's phase 0 at CLK rise 13 + 19k, VALID and CODE SET_DELAY
+    after its phase 14 rise, and both probed plates at 2 mV. dips holds (plate, conversion, phase, mV), a dip
+    of that plate half a period after the CLK rise of that phase."""
+    rises = [(SET_ZERO + SET_SPACING * index + 14) * PERIOD + SET_DELAY for index in range(len(values))]
+    time = np.arange(0, rises[-1] + 1.5 * PERIOD, 50e-12)
+    clock = square(time, np.arange(0, time[-1], PERIOD), PERIOD / 2)
+    valid = square(time, rises, PERIOD if valid_falls else 10 * PERIOD)
+    bits = np.zeros((7, len(time)))
+    for rise, value in zip(rises, values):
+        for bit in range(7):
+            bits[bit][time >= rise] = VDD * ((value >> bit) & 1)
+    plates = {name: np.full_like(time, 2e-3) for name in codes.BOTTOM_PLATES}
+    for plate, conversion, phase, millivolts in dips:
+        middle = (SET_ZERO + SET_SPACING * conversion + phase + 0.5) * PERIOD
+        plates[codes.BOTTOM_PLATES[plate]][np.abs(time - middle) < 0.2e-9] = millivolts * 1e-3
+    columns = {"time": time, "v(clk)": clock, "v(valid)": valid} | {f"v(code{bit})": bits[bit] for bit in range(7)}
+    columns |= plates
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments=" ")
+    return path
+
+
+def set_main(tmp_path, monkeypatch, capsys, values, **options):
+    set_run(tmp_path / "codes.txt", values, **options)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    codes.main(["codes", "pattern_set"])
+    return capsys.readouterr().out
+
+
+def printed(out, name):
+    return float(next(line.split("=")[1] for line in out.splitlines() if line.startswith(name + " =")))
+
+
+def position(pattern):
+    return 1 + make_stimulus.PATTERN_SET_ORDER.index(pattern)
+
+
+def test_pattern_set_expected_in_order(tmp_path):
+    assert codes.expected_codes("pattern_set", tmp_path, tmp_path) == [27, 0, 32, 1, 63, 0, 64, 1]
+
+
+def test_pattern_set_known_answer(tmp_path, monkeypatch, capsys):
+    out = set_main(tmp_path, monkeypatch, capsys, [27, 0, 32, 1, 63, 0, 64, 1])
+    assert "errors = 0" in out
+    assert printed(out, "lowest_bottom_mv") == pytest.approx(2.0)
+    assert printed(out, "highest_bottom_mv") == pytest.approx(2.0)
+
+
+def test_pattern_set_one_wrong_code(tmp_path, monkeypatch, capsys):
+    out = set_main(tmp_path, monkeypatch, capsys, [27, 0, 32, 1, 62, 0, 64, 1])
+    assert "errors = 1" in out
+
+
+@pytest.mark.parametrize("values", [[27, 0, 32, 1, 63, 0, 64], [27, 0, 32, 1, 63, 0, 64, 1, 1]])
+def test_pattern_set_missing_or_extra_code_fails(tmp_path, monkeypatch, capsys, values):
+    with pytest.raises(codes.MeasureError):
+        set_main(tmp_path, monkeypatch, capsys, values)
+
+
+def test_pattern_set_last_valid_that_never_falls_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(codes.MeasureError):
+        set_main(tmp_path, monkeypatch, capsys, [27, 0, 32, 1, 63, 0, 64, 1], valid_falls=False)
+
+
+def test_search_windows_from_the_valid_edge(tmp_path):
+    table = codes.read_table(set_run(tmp_path / "codes.txt", [27, 0]))
+    _, rises = codes.codes_at_valid(table, VDD)
+    windows = codes.search_windows(table, VDD, rises)
+    # phase 5 to phase 13 of each conversion, at CLK rises 18 to 26 and 37 to 45
+    assert windows[0] == pytest.approx((18 * PERIOD, 26 * PERIOD), abs=0.05e-9)
+    assert windows[1] == pytest.approx((37 * PERIOD, 45 * PERIOD), abs=0.05e-9)
+
+
+@pytest.mark.parametrize("plate", [0, 1])
+@pytest.mark.parametrize("pattern", [1, 2, 6])
+def test_low_and_high_plates_within_the_zero_weight_searches(tmp_path, monkeypatch, capsys, plate, pattern):
+    dips = [(plate, position(pattern), 8, -15), (1 - plate, position(pattern), 9, 17)]
+    out = set_main(tmp_path, monkeypatch, capsys, [27, 0, 32, 1, 63, 0, 64, 1], dips=dips)
+    assert printed(out, "lowest_bottom_mv") == pytest.approx(-15)
+    assert printed(out, "highest_bottom_mv") == pytest.approx(17)
+
+
+def test_plates_in_both_orders_over_the_searches(tmp_path, monkeypatch, capsys):
+    values = [27, 0, 32, 1, 63, 0, 64, 1]
+    early = [(0, position(1), 6, -12), (0, position(6), 6, -7)]
+    late = [(0, position(1), 6, -7), (0, position(6), 6, -12)]
+    assert printed(set_main(tmp_path, monkeypatch, capsys, values, dips=early), "lowest_bottom_mv") == pytest.approx(-12)
+    assert printed(set_main(tmp_path, monkeypatch, capsys, values, dips=late), "lowest_bottom_mv") == pytest.approx(-12)
+
+
+@pytest.mark.parametrize("conversion, phase", [(0, 8), (position(0), 8), (position(3), 8), (position(4), 8),
+                                               (position(5), 8), (position(1), 3), (position(1), 14)])
+def test_plates_outside_the_zero_weight_searches_do_not_count(tmp_path, monkeypatch, capsys, conversion, phase):
+    dips = [(0, conversion, phase, -40), (1, conversion, phase, 40)]
+    out = set_main(tmp_path, monkeypatch, capsys, [27, 0, 32, 1, 63, 0, 64, 1], dips=dips)
+    assert printed(out, "lowest_bottom_mv") == pytest.approx(2.0)
+    assert printed(out, "highest_bottom_mv") == pytest.approx(2.0)
+
+
+def test_run_without_a_plate_fails(tmp_path):
+    table = codes.read_table(set_run(tmp_path / "codes.txt", [27, 0, 32, 1, 63, 0, 64, 1]))
+    del table[codes.BOTTOM_PLATES[1]]
+    _, rises = codes.codes_at_valid(table, VDD)
+    with pytest.raises(codes.MeasureError):
+        codes.pattern_set_plates(table, VDD, rises)
+
+
+def test_plate_window_after_the_run_fails(tmp_path):
+    table = codes.read_table(set_run(tmp_path / "codes.txt", [27, 0]))
+    with pytest.raises(codes.MeasureError):
+        codes.plate_extremes(table, [(table["time"][-1] + 1e-9, table["time"][-1] + 5e-9)])
