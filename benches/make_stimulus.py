@@ -39,6 +39,10 @@ GRANT_MARGIN_CYCLES = 1
 FIRST_GRANT = 4
 # D and WSEL hold until this long after the CLK rise that samples WE low, a period past the latest WIN fall
 DATA_HOLD = 1.75
+# The first pattern's write is requested early: WE rises in phase 7 of the count of 27's conversion and D
+# toggles under it until phase 12, which must change nothing, since WIN gates the word and bit lines.
+EARLY_REQUEST = 7.25
+EARLY_TOGGLES = (8.25, 9.25, 10.25, 11.25)
 # periods from phase 0 of a conversion to its VALID rise, and to the change of inputs after it
 VALID_PHASE = 14
 NEXT_INPUTS = 15.5
@@ -168,9 +172,12 @@ def pattern_set_rows():
     # WE rises a quarter period after the rise before its grant, and falls a quarter period before its release
     we = [(0, 1)]
     for index in range(len(writes)):
-        we += [(f"(grant{index}-0.75)", 1), (f"(release{index}-{WE_LEAD:g})", 0)]
+        rise = f"(zero0+{EARLY_REQUEST:g})" if index == 2 else f"(grant{index}-0.75)"
+        we += [(rise, 1), (f"(release{index}-{WE_LEAD:g})", 0)]
     lines.append(source("we", "we", we))
-    lines.append(source("d", "d", [(f"data{index}", level) for index, (level, _, _) in enumerate(writes)]))
+    data = [(f"data{index}", level) for index, (level, _, _) in enumerate(writes)]
+    toggles = [(f"(zero0+{time:g})", (writes[1][0] + 1 + number) % 2) for number, time in enumerate(EARLY_TOGGLES)]
+    lines.append(source("d", "d", data[:2] + toggles + data[2:]))
     for row in range(ROWS):
         lines.append(source(f"wsel{row}", f"wsel{row}", [(f"data{index}", rows[row]) for index, (_, rows, _) in enumerate(writes)]))
         driven = [(0, 1)] + [(f"data{index + 2}", int(bool(PATTERNS[pattern][1](row)))) for index, pattern in enumerate(PATTERN_SET_ORDER)]
