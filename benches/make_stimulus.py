@@ -37,7 +37,7 @@ WE_LEAD = 0.25
 GRANT_MARGIN_CYCLES = 1
 # first CLK rise that samples WE, the third after reset is released, since the synchroniser takes two
 FIRST_GRANT = 4
-# D and WSEL hold until this long after the CLK rise that samples WE low, a period past the latest WIN fall
+# D and WSEL change no sooner than this after the CLK rise that samples WE low, over a period past WIN's latest fall
 DATA_HOLD = 1.75
 # The first pattern's write is requested early: WE rises in phase 7 of the count of 27's conversion and D
 # toggles under it until phase 12, which must change nothing, since WIN gates the word and bit lines.

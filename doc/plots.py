@@ -51,6 +51,8 @@ def conversion(run, out=DOC / "conversion.png", pattern=PLOTTED_PATTERN):
     figure, (line, decision) = plt.subplots(2, 1, sharex=True, figsize=SIZE, height_ratios=[3, 1])
     line.plot(time_ns[inside], 1e3 * (table["v(xcolumn.line)"] - table["v(xcolumn.ref)"])[inside], lw=1)
     line.axhline(0, color="grey", lw=0.5)
+    # headroom for the trial labels
+    line.margins(y=0.15)
     count = pattern_counts()[pattern]
     for index, code in enumerate(trial_codes(count)):
         applied = 1e9 * clock[valid_edge - VALID_PHASE + trial_phase(index)]
@@ -58,7 +60,7 @@ def conversion(run, out=DOC / "conversion.png", pattern=PLOTTED_PATTERN):
             axes.axvline(applied, color="grey", lw=0.5, ls=":")
         line.text(applied, 0.97, f" {code}", transform=line.get_xaxis_transform(), va="top", fontsize=7)
     line.set_ylabel("LINE - REF (mV)")
-    line.set_title(f"pattern {pattern}, count {count}, {corner} at {float(clock_mhz):g} MHz; trials by code", fontsize=9)
+    line.set_title(f"pattern {pattern}, count {count}, {corner} at {float(clock_mhz):g} MHz, each trial by its code", fontsize=9)
     decision.plot(time_ns[inside], table["v(cmp_l)"][inside], lw=1, color="tab:red")
     decision.set_ylabel("CMP (V)")
     decision.set_xlabel("time (ns)")

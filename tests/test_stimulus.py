@@ -208,3 +208,16 @@ def test_pattern_set_rows_carry_the_schedule():
     assert ".param release7={grant7+cycles7+1}" in text
     assert text.count("\nvx") == make_stimulus.ROWS and text.count("\nvwsel") == make_stimulus.ROWS
     assert "{t0+(grant1-0.75)*period}" in text and "{t0+(release8-0.25)*period+edge} {vdd*0})" in text
+
+
+def test_first_pattern_write_is_requested_during_the_count_of_27():
+    text = make_stimulus.pattern_set_rows()
+    we = next(line for line in text.splitlines() if line.startswith("vwe "))
+    d = next(line for line in text.splitlines() if line.startswith("vd "))
+    # WE rises in phase 7 and falls only before the release of the first pattern's write
+    assert "{t0+(zero0+7.25)*period+edge} {vdd*1} {t0+(release2-0.25)*period}" in we
+    assert "(grant2-0.75)" not in we
+    # D toggles four times under it and is back at the write's level before the grant
+    assert d.count("(zero0+") == 8
+    assert "{t0+(zero0+11.25)*period+edge} {vdd*1}" in d
+    assert make_stimulus.pattern_set_writes()[2][0] == 1
