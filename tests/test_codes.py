@@ -330,7 +330,8 @@ def test_search_windows_from_the_valid_edge(tmp_path):
 @pytest.mark.parametrize("plate", [0, 1])
 @pytest.mark.parametrize("pattern", [1, 2, 6])
 def test_low_and_high_plates_within_the_zero_weight_searches(tmp_path, monkeypatch, capsys, plate, pattern):
-    dips = [(plate, position(pattern), 8, -15), (1 - plate, position(pattern), 9, 17)]
+    # at the first and the last cycle of the search, so that a window one cycle off misses one of them
+    dips = [(plate, position(pattern), 5, -15), (1 - plate, position(pattern), 12, 17)]
     out = set_main(tmp_path, monkeypatch, capsys, [27, 0, 32, 1, 63, 0, 64, 1], dips=dips)
     assert printed(out, "lowest_bottom_mv") == pytest.approx(-15)
     assert printed(out, "highest_bottom_mv") == pytest.approx(17)
