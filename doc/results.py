@@ -10,7 +10,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot", "ss_cold_cap_low"]
 CONFIGURATIONS = {"dulmac": "whole column and blocks", "array": "drawn array alone"}
 # what each bench simulates
 SOURCES = {
-    "pattern_set": "extracted", "patterns": "extracted", "hard_counts": "extracted", "random": "extracted", "write_hold": "extracted",
+    "pattern_set": "extracted", "hard_counts": "extracted", "random": "extracted", "write_hold": "extracted",
     "droop": "extracted", "zero_rows": "extracted", "step": "extracted", "noise": "extracted",
     "dac_weights": "extracted", "parasitics": "extracted", "offset": "schematic", "storage": "schematic",
     "storage_loop": "schematic", "decision": "schematic", "model": "model", "agreement": "model and extracted",
