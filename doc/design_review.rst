@@ -21,7 +21,8 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - fatal
      - A third transistor, an NMOS from the bottom plate to VSS gated by QB, drives the plate in all four
        states. This departs from the two-transistor gate of the specification.
-     - ``patterns`` prints the lowest bottom plate of zero-weight rows (row ``zero_weight_bottom``);
+     - ``pattern_set`` prints the lowest bottom plate of zero-weight rows in the searches of patterns 1, 2
+       and 6 (row ``zero_weight_bottom``);
        ``zero_rows`` prints the line shift from 63 driven zero-weight rows (row ``zero_weight_shift``).
    * - R2
      - Default XSPICE bridges read a slow CLK edge as 0, x, 1 and clock the sequencer twice, and their
@@ -57,7 +58,7 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - serious
      - The tail is set at tt against the energy limit, and the trial path at ss is checked with the slower
        current. The first cut's 60 µA was too slow at ss_cold, and the tail is now about 75 µA.
-     - ``random`` (row ``energy``) at tt; ``patterns`` at ss_cold.
+     - ``random`` (row ``energy``) at tt; ``pattern_set`` at ss_cold.
    * - R7
      - At ss_cold the strobe gate and the CMP path leave the latches 1.4 ns instead of 2.5 ns.
      - serious
@@ -67,13 +68,13 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - A DAC group one unit short corrupts 32 of the 65 codes, yet counts 0, 1, 32, 63 and 64 come out exact.
      - minor
      - Each pattern run first converts a count of 27, which uses every group.
-     - ``patterns``; ``dac_weights`` with the planted fault ``fault_dac_group`` (one unit left out of the
+     - ``pattern_set``; ``dac_weights`` with the planted fault ``fault_dac_group`` (one unit left out of the
        16 group), which fails ``dac_weight_error``.
    * - R9
      - CODE loaded on the edge that registers bit 0 takes the trial value, so 0 reads 1 and 64 reads 65.
      - minor
      - CODE is loaded one edge later.
-     - ``patterns`` and ``random``, and the self-checking sequencer bench over all 65 counts (row
+     - ``pattern_set`` and ``random``, and the self-checking sequencer bench over all 65 counts (row
        ``sequencer_bench``), which fails on the planted fault ``fault_logic``.
    * - S1
      - The routed sequencer adds a clock tree and output buffers, so at ss the DAC changes 1.8 ns after CLK
@@ -91,14 +92,14 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - serious
      - Both bit-line drivers are NAND2 gates of D and the write enable, WE and WIN gated once for the
        column, so they stay high outside the window.
-     - ``patterns`` raises WE and toggles D during the first conversion of every run.
+     - ``pattern_set`` raises WE in phase 7 of the count of 27's conversion and toggles D under it.
    * - S3
      - A write begun as WIN falls is cut short or lost without any sign, and a write one cycle earlier has
        two readings.
      - serious
      - WIN is a registered grant, raised only after WE is sampled high in the first storage cycle and held
        until WE is low, after which four full storage cycles run.
-     - ``write_hold``; ``patterns`` and ``random`` write through the grant.
+     - ``write_hold``; ``pattern_set`` and ``random`` write through the grant.
    * - R10
      - The kit's sign-off library gives the MIM unit a mismatch of 0.22 %, its older model file 1.4 %. With
        the older figure the model's yield at ss_cold falls to about 96 %, under the 99 % limit.
@@ -148,8 +149,10 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - RST_N released within a flip-flop's recovery time of a CLK edge leaves registers out of step.
      - minor
      - A two-flop reset synchroniser.
-     - The sequencer bench releases RST_N at eight offsets within one period, five of them within 10 ps of a
-       rising edge, and checks the first STORE fall and the first code after each (row ``sequencer_bench``).
+     - Icarus has no recovery time, so no logic simulation can see the synchroniser. The ``flow`` bench
+       counts the register pins that RST_N reaches in the routed netlist, which must be the synchroniser's
+       two flops (row ``reset_synchroniser``). The planted fault ``fault_synchroniser`` removes the
+       synchroniser and fails that row.
    * - R16
      - At ss_cold a trial that returns the 16 group while lowering the 8 group with half a count left does
        not settle before the strobe, so 8 reads 7 and 40 reads 39; at 176 MHz the trial path has no margin.
@@ -200,6 +203,55 @@ design and the run that covers it. A run marked as not built is listed in ``sign
        so a plate that rises was never judged.
      - minor
      - ``offset`` reads the stored difference one period after STORE falls and enables decisions two cycles
-       after it, as the sequencer does. ``patterns`` prints the highest bottom plate too.
-     - ``offset`` (row ``comparator_offset``) and ``patterns`` for patterns 1, 2 and 6 (rows
+       after it, as the sequencer does. ``pattern_set`` prints the highest bottom plate too.
+     - ``offset`` (row ``comparator_offset``) and ``pattern_set`` for patterns 1, 2 and 6 (rows
        ``zero_weight_bottom`` and ``zero_weight_top``).
+   * - R22
+     - Every register reset asynchronously, so the routed controls took 1.64 ns from CLK at the slow corner
+       and 0.57 ns at the fast, against a flow limit of 1.85 times the clock-to-Q (1.295 and 0.407 ns) that
+       was only the benches' own figure. No whole-column run had applied the routed delay.
+     - serious
+     - Behind the two-flop synchroniser, DAC, EN, HALF and STROBE_EN come straight from plain registers that
+       reset synchronously. The reset enters their settled value, and the select clears asynchronously, so
+       CMP still passes one multiplexer. The flow is held to the budget that every whole-column bench
+       applies, ``sequencer_output_ns``.
+     - ``flow`` (rows ``flow_violations``, ``flow_slow_setup_slack`` and ``flow_fast_setup_slack``); every
+       whole-column row runs with the budget applied.
+   * - R23
+     - Icarus has no recovery time and the SDC replaces the recovery check, so the sequencer bench reads 0
+       failures with or without the reset synchroniser.
+     - minor
+     - A flow figure counts the register pins that RST_N reaches in the routed netlist.
+     - ``flow`` (row ``reset_synchroniser``, exactly 2 pins); the planted fault ``fault_synchroniser``
+       removes the synchroniser and fails it.
+   * - R24
+     - The model drew kT/C afresh at every decision, passed with a mismatch switch that did not work, counted
+       the coupling of rows whose weight is 1 twice, and judged the agreement on LINE - REF, in which the
+       line's capacitance enters only as a ratio.
+     - minor
+     - kT/C of LINE and REF is drawn once a conversion from their capacitances at the corner. The model bench
+       fails on identical units or offsets. The coupling counts driven rows of weight 0 only. The line moves
+       by VDD times the cells' capacitance over the integral of C_total(v), and the agreement is judged on
+       LINE against its stored level, with LINE - REF printed beside it. The droop of each count takes the
+       full and the empty runs in the share of its rows.
+     - ``model`` at ss_cold (row ``model_yield``) and ``agreement`` at tt (row ``model_agreement``); a pytest
+       case in which a doubled line capacitance fails the agreement.
+   * - R25
+     - A synchronous reset leaves the outputs undefined until a CLK rise, so a host could read a WIN of 1
+       that no grant produced while RST_N is low and CLK is stopped.
+     - serious
+     - Only the trial path's registers reset synchronously. STORE, WIN, CODE and VALID reset asynchronously
+       from the synchroniser's output, and STORE and WIN have their own output limit,
+       ``storage_output_ns``, which the benches apply to them. RST_N must be low across at least one CLK
+       rise.
+     - ``sequencer_reset`` and ``sequencer_bench`` check STORE, WIN, CODE and VALID as RST_N falls and every
+       output at the first CLK rise with RST_N low (rows ``sequencer_reset`` and ``sequencer_bench``).
+   * - R26
+     - Two levels of clkbuf_16 and a plain register take more than 1.85 times the clock-to-Q at the fast
+       corner, and a budget raised at one corner alone would have no run behind it at the other.
+     - minor
+     - One factor at every corner, 2.25 times the clock-to-Q, from the larger routed ratio with the derate
+       (2.20 at the fast corner, 2.02 at the slow). The trial path is slowest at ss_cold, where the hard
+       counts at 176 MHz cover the other corners.
+     - ``hard_counts`` at ss_cold at 176 MHz (row ``hard_codes_margin``) and the ``flow`` setup rows, with
+       the factor applied.

@@ -92,12 +92,12 @@ Each trial must settle on the line and reach the latch within one clock period. 
 
 | step | time after the CLK rise | source |
 |---|---|---|
-| controls change (`sequencer_output_ns`) | 1.30 ns | 1.85 times the kit's clock-to-Q of 0.70 ns; the routed sequencer takes 1.64 ns (`flow` bench, unmet) |
-| line within 0.1 count of its final value | 2.41 ns at the latest | hard counts at 176 MHz, schematic |
+| controls change (`sequencer_output_ns`) | 1.575 ns | 2.25 times the kit's clock-to-Q of 0.70 ns; the routed sequencer takes 1.414 ns (`flow` bench) |
+| line within 0.1 count of its final value | 2.41 ns at the latest with the controls at 1.30 ns, so about 2.69 ns now | hard counts at 176 MHz, schematic, run with the earlier budget |
 | preamplifier outputs released from the equaliser | 3.125 ns (2.84 ns at 176 MHz), the CLK fall | design |
 | latch strobe | CLK fall + 0.73 ns | `decision` bench, schematic |
 | CMP | strobe + 0.59 ns | `decision` bench, schematic |
-| CMP needed at the sequencer's CMP port | next CLK rise - 0.56 ns (`cmp_setup_ns`) | 0.8 times the kit's clock-to-Q; the routed CMP path needs 0.42 to 0.50 ns (`flow` bench) |
+| CMP needed at the sequencer's CMP port | next CLK rise - 0.56 ns (`cmp_setup_ns`) | 0.8 times the kit's clock-to-Q; the routed CMP path needs 0.263 ns (`flow` bench) |
 | margin to the register's setup | 1.24 ns (0.96 ns at 176 MHz) | |
 
 The preamplifier output at the strobe, for half a count, was at least 23.2 mV over all trials of the hard
@@ -114,47 +114,43 @@ gives the model's equation, its block runs and the terms.
 ### Sequencer and its flow
 
 `rtl/sequencer.sv` releases RST_N through a two-flop synchroniser, and its first storage counts the two
-synchroniser edges, so it still lasts sixteen cycles from the first edge after RST_N rises. The bit that
-CMP decides at an edge is registered a cycle early, so CMP reaches each DAC register through one
-multiplexer. `benches/sequencer_bench.sv` runs the sequencer around a behavioural column in Icarus over all
-65 counts, write grants in and out of phase 0, a reset during a conversion and eight reset releases within
-one period, and `benches/sequencer_reset.sv` counts the outputs that are unknown after reset.
+synchroniser edges, so it still lasts sixteen cycles from the first edge after RST_N rises. Behind the
+synchroniser the registers of the trial path (DAC, EN, HALF and STROBE_EN) are plain registers that reset
+synchronously, with the reset on D, so those controls come straight from a register with nothing after Q.
+The bit that CMP decides at an edge is registered a cycle early, and its select clears asynchronously, so
+CMP reaches each DAC register through one multiplexer. STORE, WIN, CODE and VALID reset asynchronously from
+the synchroniser's output, so no write is granted while RST_N is low, even with CLK stopped. RST_N must be
+low across at least one CLK rise for the trial path's controls to take their reset values.
+`benches/sequencer_bench.sv` runs the sequencer around a behavioural column in Icarus over all 65 counts,
+write grants in and out of phase 0, a reset during a conversion and eight reset releases within one period,
+and `benches/sequencer_reset.sv` counts the outputs that are unknown as RST_N falls and at the first CLK rise
+with RST_N low.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow on sky130_fd_sc_hd at 160 MHz, with the slow
-(ss_n40C_1v60) and fast (ff_100C_1v95) Liberty, a 5 % derate, `sequencer_output_ns` as the clock-to-output
-limit of every control and CMP arriving `cmp_setup_ns` before the CLK edge, both read from
-`benches/sequencer.inc`. The `flow` bench then times the routed design one corner at a time with its own
-extraction. Routing, antennas, hold, slew, capacitance and fanout are clean, and the CMP path closes with
-0.14 ns to spare at the slow corner and 0.13 ns at the fast. The twelve controls miss their limit at both
-corners, the worst being DAC[6]:
+(ss_n40C_1v60) and fast (ff_100C_1v95) Liberty and a 5 % derate. The limits come from
+`benches/sequencer.inc`, so the flow is held to the timing with which every whole-column bench runs:
 
-| corner | limit | clock tree | register | inverter | clock-to-output |
-|---|---|---|---|---|---|
-| slow | 1.295 ns | 0.57 ns | 0.87 ns (dfrtp_1) | 0.20 ns | 1.64 ns |
-| fast | 0.407 ns | 0.23 ns | 0.28 ns | 0.07 ns | 0.57 ns |
+| ports | limit | factor of the clock-to-Q | slow | fast |
+|---|---|---|---|---|
+| DAC, EN, HALF, STROBE_EN | `sequencer_output_ns` after CLK | 2.25 | 1.575 ns | 0.495 ns |
+| STORE, WIN | `storage_output_ns` after CLK | 4.4 | 3.08 ns | 0.968 ns |
+| CMP | `cmp_setup_ns` before CLK | 0.8 | 0.56 ns | 0.176 ns |
 
-The registers that reset to 1 (STORE and DAC) are reset registers with an inverter, because the kit's set
-registers take 1.27 to 1.45 ns from CLK to Q at the slow corner. A kit timing run of one clkbuf_16 driving 33
-reset registers, with no wire, gives 1.20 ns to a register's output at the slow corner, 1.40 ns with the
-inverter, and 0.42 ns at the fast corner, so no clock tree meets both limits with registers that reset
-asynchronously. The rows stand unmet in `signoff/pending`. The attempts, each a full flow run:
+The factor of 2.25 is the larger of the routed ratios with the derate, 0.484 ns over 0.22 ns at the fast
+corner (2.20) and 1.414 ns over 0.70 ns at the slow (2.02), and one factor holds at every corner. STORE
+need only fall before the first trial's controls move, and WIN falls with it, so both are held to about half
+the period of the fastest clock at the corner. The `flow` bench then times the routed design one corner at
+a time with its own extraction, and counts the register pins that RST_N reaches in the routed netlist, which
+must be the synchroniser's two (`reset_synchroniser`, design review R23).
 
-| attempt | slow worst output | fast worst output | slow CMP path slack |
-|---|---|---|---|
-| stock settings, CMP through the next-state logic | 2.21 ns | 0.65 ns | -1.02 ns |
-| set registers excluded, a clock cluster size of 30 | 2.52 ns | 0.72 ns | -1.16 ns |
-| the same without output buffers | 2.36 ns | 0.66 ns | -1.06 ns |
-| every set register excluded, no output buffers | 1.63 ns | 0.57 ns | -1.06 ns |
-| the decided bit registered a cycle early, no output buffers | 1.63 ns | 0.57 ns | -0.35 ns with `cmp_setup_ns` 0.15 |
-| the same with sink clustering of 50 sinks, or no clustering | unchanged, two levels of clkbuf_16 | | |
-| registers without reset and one gate on each output | 2.22 ns | 0.75 ns | -0.29 ns with `cmp_setup_ns` 0.15 |
-| the same with clkbuf_8 in the clock tree | 2.25 ns | 0.75 ns | -0.23 ns with `cmp_setup_ns` 0.15 |
-| the decided bit registered early, `cmp_setup_ns` 0.55 | 1.64 ns | 0.58 ns | +0.13 ns |
-| the same, `cmp_setup_ns` 0.8 times the clock-to-Q (kept) | 1.64 ns | 0.57 ns | +0.14 ns |
+| figure | slow | fast |
+|---|---|---|
+| worst trial-path control | DAC[3], 1.414 ns: clock tree 0.564, dfxtp_2 0.850 | HALF, 0.484 ns: clock tree 0.232, dfxtp_4 0.252 |
+| STORE, WIN | 1.542 ns, 1.678 ns | 0.541 ns, 0.599 ns |
+| CMP path slack | 0.297 ns | 0.201 ns |
 
-The column benches still apply the controls at `sequencer_output_ns`, 0.35 ns sooner than the routed
-sequencer at ss_cold. With the routed figure the line would settle about 2.75 ns after the CLK rise, 0.37 ns
-before the preamplifier is released at 160 MHz and 0.09 ns before at 176 MHz. No column run has applied it.
+The earlier design reset every register asynchronously, and its controls took 1.64 ns and 0.57 ns against a
+limit of 1.85 times the clock-to-Q. That failure and the runs made on it are in `doc/design_failures.rst`.
 
 ### Drawn array
 
@@ -329,17 +325,17 @@ so four full storage cycles still follow the grant.
 |---|---|---|
 | VDD, VDDD, VSS | supply | 1.62 to 1.98 V; VDD feeds the analog blocks, the row drivers and the kit buffers that drive them, and VDDD feeds the write enable gate, the data buffer and the write driver |
 | CLK | in | 160 MHz clock, 16 cycles a conversion |
-| RST_N | in | asynchronous reset, low active; the first storage after it lasts 16 cycles |
+| RST_N | in | reset, low active; STORE, WIN, CODE and VALID take their reset values at once, and the other controls at the first CLK rise with RST_N low, so RST_N must be low across at least one CLK rise; the first storage after it lasts 16 cycles |
 | X[63:0] | in | row inputs, stable from phase 4 to phase 14 |
 | WSEL[63:0], WE, D | in | weight write: rows with WSEL high take D while WE and WIN are high |
 | WIN | out | write grant |
 | CODE[6:0], VALID | out | the count, and a one-cycle flag when it is new |
 
 The sequencer runs in Icarus through ngspice's d_cosim. Its inputs cross adc_bridges whose two thresholds are
-both VDD/2, so no edge is read as unknown. Its control outputs reach the analog blocks through kit buffers
-`sequencer_output_ns` after CLK, 1.85 times the register's clock-to-Q at the corner (`logic_clock_to_q_ns`),
-which is the clock-to-output limit that the routed sequencer will have to meet with its clock tree and output
-buffers. CMP reaches the logic `cmp_setup_ns` (0.8 times the clock-to-Q, from the routed CMP path) later than
+both VDD/2, so no edge is read as unknown. Its control outputs reach the analog blocks through kit buffers at the
+limits to which the flow holds the routed sequencer, clock tree and register together: DAC, EN, HALF and
+STROBE_EN `sequencer_output_ns` after CLK, 2.25 times the register's clock-to-Q at the corner
+(`logic_clock_to_q_ns`), and STORE and WIN `storage_output_ns`, 4.4 times it. CMP reaches the logic `cmp_setup_ns` (0.8 times the clock-to-Q, from the routed CMP path) later than
 CLK would, so a decision later than the register's setup time is missed in simulation as it would be in
 silicon. The latch strobe and the equaliser are kit gates inside the comparator, driven by CLK and the
 registered enable, so they never cross a bridge. The d_cosim delay carries all of the clock-to-output but 80

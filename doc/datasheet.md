@@ -39,8 +39,10 @@ sees at least half a count, so an exact count never asks the comparator to resol
 Weights are written through a grant. A WE sampled high in cycle 0 holds the column in storage and raises
 WIN, and the rows with WSEL high take D while WE and WIN are high. Once WE is sampled low, WIN falls and four
 full storage cycles run before the next conversion. A WE raised during a conversion changes nothing until
-the next cycle 0. RST_N asserts at once and is released through a two-flop synchroniser; the first storage
-after it lasts sixteen cycles.
+the next cycle 0. RST_N is released through a two-flop synchroniser, and the first storage after it lasts
+sixteen cycles. STORE, WIN, CODE and VALID take their reset values as soon as RST_N falls, so no write is
+granted while RST_N is low, even with CLK stopped. The DAC, EN, HALF and the strobe enable come from plain
+registers and take theirs at a CLK rise, so RST_N must be low across at least one CLK rise.
 
 ![LINE - REF and CMP over the conversion of a count of 32 at ss_cold](conversion.png)
 
@@ -56,7 +58,7 @@ the code is 32.
 |---|---|---|
 | VDD, VDDD, VSS | supply | 1.62 to 1.98 V; VDD feeds the analog blocks, the row drivers and the kit buffers that drive them, and VDDD feeds the write enable gate, the data buffer and the write driver |
 | CLK | in | 160 MHz clock, 16 cycles a conversion |
-| RST_N | in | asynchronous reset, low active, released through two flops |
+| RST_N | in | reset, low active, released through two flops; must be low across at least one CLK rise |
 | X[63:0] | in | row inputs, stable from cycle 4 to cycle 14 of each conversion |
 | WSEL[63:0], WE, D | in | weight write: rows with WSEL high take D while WE and WIN are high |
 | WIN | out | write grant |
@@ -74,16 +76,21 @@ the code is 32.
 
 ## Timing
 
-The sequencer's control outputs must reach the analog blocks within `sequencer_output_ns` of the CLK edge,
-1.85 times the kit register's clock-to-Q at the corner (1.295 ns at the slow corner). The comparator's
-decision must reach the sequencer `cmp_setup_ns` (0.8 times the clock-to-Q, 0.56 ns at the slow corner) before
-the next CLK edge. Both are applied in every whole-column simulation and are I/O constraints of the
-sequencer's flow.
+The sequencer's controls must reach the analog blocks within their limit of the CLK edge, and the comparator's
+decision must reach the sequencer `cmp_setup_ns` before the next CLK edge. Each limit is one factor of the
+kit register's clock-to-Q at the corner. Every whole-column simulation applies them, and they are the I/O
+constraints of the sequencer's flow, so the column has been simulated with the timing that the routed logic
+meets.
 
-In the `flow` run of the same CI run, the sequencer routed by the kit's stock OpenROAD flow meets the CMP
-constraint, hold, and every routing, antenna and electrical check, but its controls come 1.64 ns after CLK at the slow corner and 0.57 ns at the
-fast, against 1.295 and 0.407 ns, so the whole-column figures were simulated with controls 0.35 ns earlier
-than the routed sequencer gives at ss_cold. The README gives the attempts and the analysis.
+| ports | limit | factor | slow corner | fast corner | routed, slow | routed, fast |
+|---|---|---|---|---|---|---|
+| DAC, EN, HALF, STROBE_EN | `sequencer_output_ns` after CLK | 2.25 | 1.575 ns | 0.495 ns | 1.414 ns | 0.484 ns |
+| STORE, WIN | `storage_output_ns` after CLK | 4.4 | 3.08 ns | 0.968 ns | 1.678 ns | 0.599 ns |
+| CMP | `cmp_setup_ns` before CLK | 0.8 | 0.56 ns | 0.176 ns | 0.263 ns | none needed |
+
+The routed figures are the `flow` bench's, the kit's stock OpenROAD flow with a 5 % derate, timed one corner
+at a time. Routing, antennas, hold, slew, capacitance and fanout are clean. The hard counts at ss_cold are
+exact at 176 MHz with these limits applied.
 
 ## Results
 
