@@ -107,7 +107,7 @@ The largest DAC error is the 64 group's systematic -0.060 count at ff_slow_suppl
 Not run
 -------
 
-The whole-column benches (``patterns``, ``hard_counts``, ``random``, ``write_hold``), ``noise``, the
+The whole-column benches (``pattern_set``, ``hard_counts``, ``random``, ``write_hold``), ``noise``, the
 mismatch samples of every row that has them (``comparator_offset``, ``stored_offset``,
 ``storage_common_mode``, ``dac_weight_error``, ``dac_weight_sigma``) and ``storage`` at 320 MHz were not run
 at any crossing.

@@ -216,7 +216,8 @@ design and the run that covers it. A run marked as not built is listed in ``sign
        CMP still passes one multiplexer. The flow is held to the budget that every whole-column bench
        applies, ``sequencer_output_ns``.
      - ``flow`` (rows ``flow_violations``, ``flow_slow_setup_slack`` and ``flow_fast_setup_slack``); every
-       whole-column row runs with the budget applied.
+       whole-column row runs with the budget applied, and ``make every-count`` read every count right with
+       it at ss_cold, sf_cold and ss_cold_cap_low (``doc/sweeps.rst``).
    * - R23
      - Icarus has no recovery time and the SDC replaces the recovery check, so the sequencer bench reads 0
        failures with or without the reset synchroniser.

@@ -38,35 +38,24 @@ ss_cold_cap_low 39 to 51   39 to 51     0
 ss_cold_cap_low 52 to 64   52 to 64     0
 =============== ========== ============ ===========
 
-These runs were made at commit 97699db, with 140 of REF's units on VDD, the column's control buffers on the
-analog supply, the array extracted and ``cmp_setup_ns`` from the routed CMP path (0.56 ns at the three
-corners). The same sweep read every count right at ss_cold and sf_cold three times before: at commit 92ee41e
-with REF on VSS in full, on the extracted array with ``cmp_setup_ns`` at 0.15 ns, and on the schematics with
-estimated wire loads before the array was drawn.
+These runs were made at commit 7522313, with the trial path's controls at 2.25 times the register's
+clock-to-Q (1.575 ns at the three corners) and STORE and WIN at 4.4 times it (3.08 ns), the budgets to which
+the routed sequencer is held. The same sweep read every count right four times before: at commit 97699db with
+the controls at 1.295 ns and 140 of REF's units on VDD, at commit 92ee41e with REF on VSS in full, on the
+extracted array with ``cmp_setup_ns`` at 0.15 ns, and on the schematics with estimated wire loads before the
+array was drawn.
 
 Mismatch
 --------
 
-``make mismatch-sweep`` converts the pattern set at ss_cold and 160 MHz with ten fixed-seed mismatch samples
-(signoff's seeds 1 to 10), with the array extracted. Each run first converts the count of 27, then its
-pattern, so a run reads two codes.
+``make mismatch-sweep`` converts the pattern set back to back at ss_cold and 160 MHz with ten fixed-seed
+mismatch samples (signoff's seeds 1 to 10), with the array extracted (``pattern_set_samples`` in
+``benches/sweeps.toml``). Each run converts the count of 27 and then the seven patterns, each after its own
+weight write, so a run reads eight codes.
 
-Every one of the 70 runs read both codes right.
+Every one of the ten runs read all eight codes right, 27, 0, 32, 1, 63, 0, 64 and 1, so 80 codes in all.
 
-======= ===== ========== ============
-pattern count runs       wrong codes
-======= ===== ========== ============
-0       0     10 samples 0
-1       1     10 samples 0
-2       1     10 samples 0
-3       32    10 samples 0
-4       63    10 samples 0
-5       64    10 samples 0
-6       0     10 samples 0
-======= ===== ========== ============
-
-These runs were made at commit 77bdfab, with 140 of REF's units on VDD, the column's control buffers on the
-analog supply, the reset synchroniser and ``cmp_setup_ns`` from the routed CMP path (0.56 ns at ss_cold).
-The same sweep read every code right twice before: on the extracted array before the reset synchroniser,
-with ``cmp_setup_ns`` at 0.15 ns, and on the schematics with estimated wire loads, with the earlier
-dlygate4sd1 strobe gate and once more without mismatch, in all 77 runs.
+These runs were made at commit 7522313, with the control budgets of the every-count sweep above. The same
+patterns read every code right in the earlier sweeps, which converted one pattern a run after the count of
+27: at commit 77bdfab with 140 of REF's units on VDD and the controls at 1.295 ns, on the extracted array before the
+reset synchroniser with ``cmp_setup_ns`` at 0.15 ns, and on the schematics with estimated wire loads.

@@ -18,10 +18,10 @@ measured, and the line's total capacitance sets the step size but not the code.
 
 ## Results
 
-Every figure below comes from the last run of `.ci/run` on a clean clone, that is `signoff run
-signoff/dulmac.toml`, unless the row names another run. The source column says what was simulated. "Extracted"
-means the drawn array's capacitance-only extraction among the schematics of the other blocks, which are not
-drawn yet. "Schematic" means a block bench that holds no array. "Model" means the Python model with its
+Every figure below comes from the last run of `.ci/run` on a clean clone, at commit 7522313, that is
+`signoff run signoff/dulmac.toml`, unless the row names another run. It ends in SIGNOFF PASS, with every row
+met. The source column says what was simulated. "Extracted" means the drawn array's capacitance-only
+extraction among the schematics of the other blocks, which are not drawn yet. "Schematic" means a block bench that holds no array. "Model" means the Python model with its
 parameters from block runs at the same corner (`model` bench). "RTL" means the sequencer in Icarus, and
 "routed" the sequencer after the stock OpenROAD flow. `signoff` reports the extracted runs as met on the
 schematic, since the blocks around the array have no layout yet. Corners are those of the limits file, tt
@@ -31,10 +31,10 @@ parasitic. Every row without a corners key runs at all six.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| exact_codes, wrong codes on the pattern set at 160 MHz | 0 | 0 in all 42 runs | all six | extracted |
+| exact_codes, wrong codes on the pattern set at 160 MHz, eight codes back to back in one run a corner | 0 | 0 in all six runs | all six | extracted |
 | hard_codes, wrong codes over the hard counts at 160 MHz | 0 | 0 | ss_cold, sf_cold | extracted |
 | hard_codes_margin, the hard counts at 176 MHz | 0 | 0 | ss_cold | extracted |
-| mismatch_codes, patterns 4 and 5 with 2 mismatch samples each | 0 | 0 in all 4 runs | ss_cold | extracted |
+| mismatch_codes, the pattern set with 2 mismatch samples | 0 | 0 in both runs | ss_cold | extracted |
 | random_codes, wrong codes over four random conversions | 0 | 0 | tt | extracted |
 | energy per conversion, analog blocks, row drivers and the buffers that drive them | ≤ 25 pJ | 23.0 pJ | tt | extracted |
 | line_step, smallest line step per count | ≥ 7 mV | 7.81 mV | ss_cold | extracted |
@@ -44,16 +44,16 @@ parasitic. Every row without a corners key runs at all six.
 | dac_weight_error, largest group error, 20 samples | ≤ 0.25 count | 0.118 count | ss_cold | extracted |
 | dac_weight_sigma, sigma of the 64 group's error, 20 samples | 0.025 to 0.1 count | 0.044 count | ss_cold | extracted |
 | stored_offset, sigma of 30 samples (reported) | none | 1.12 to 1.15 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
-| comparator_noise, input noise estimate from `.noise` (reported) | none | 254 µV at tt, 199 µV at ss_cold | tt, ss_cold | extracted |
-| fast_codes, pattern set at 320 MHz (stretch) | 0 | 0 in all 7 runs | tt | extracted |
+| comparator_noise, the preamplifier's input noise estimate from `.noise`, without the latch and without kT/C (reported) | none | 246 µV at tt, 193 µV at ss_cold | tt, ss_cold | extracted |
+| fast_codes, pattern set at 320 MHz (stretch) | 0 | 0 | tt | extracted |
 | model_yield, share of 1,000 draws with all 65 counts exact | ≥ 99 % | 100 % | ss_cold | model |
 | yield_older_mim_pct, the same with the older MIM mismatch figure (reported) | none | 98.9 % | ss_cold | model |
-| model_agreement, LINE - REF after the share, model against transistors | ≤ 0.25 count | 0.028 count | tt | model and extracted |
+| model_agreement, LINE against its stored level after the share, model against transistors | ≤ 0.25 count | 0.037 count (0.037 count in LINE - REF) | tt | model and extracted |
 | sequencer_bench, failures of the self-checking bench | 0 | 0 | logic | RTL |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | logic | RTL |
-| flow_violations | 0 | 13, unmet | slow and fast | routed |
-| flow_slow_setup_slack, flow_fast_setup_slack | ≥ 0 ns | -0.341 and -0.167 ns, unmet | slow, fast | routed |
-| flow_slow_hold_slack, flow_fast_hold_slack | ≥ 0 ns | 0.234 and 0.103 ns | slow, fast | routed |
+| flow_violations | 0 | 0 | slow and fast | routed |
+| flow_slow_setup_slack, flow_fast_setup_slack | ≥ 0 ns | 0.083 and 0.012 ns | slow, fast | routed |
+| flow_slow_hold_slack, flow_fast_hold_slack | ≥ 0 ns | 0.170 and 0.122 ns | slow, fast | routed |
 
 Every row at every corner, generated from the same run, is in `doc/results.md`. The energy is the charge of
 the analog supply, which feeds the analog blocks, the row drivers and the column's buffers that drive them
@@ -62,14 +62,16 @@ the write path (the write enable gate, the data buffer and the write driver) are
 
 The planted faults were caught: `fault_dac_group` (one unit left out of the 16 group) by `dac_weight_error`,
 which read 0.94 to 1.01 count in all 20 samples; `fault_model` (the half unit drawn at a full unit's size)
-by `model_yield`, which read 27.6 %; and `fault_logic` (CODE loaded on the edge that registers bit 0) by
-`sequencer_bench`, with 91 failures. The design review's own rows are judged in the same run.
+by `model_yield`, which read 32.2 %; `fault_logic` (CODE loaded on the edge that registers bit 0) by
+`sequencer_bench`, with 91 failures; and `fault_synchroniser` (the reset synchroniser removed) by
+`reset_synchroniser`, which read 31 register pins. The design review's own rows are judged in the same run.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -10.3 to -5.0 mV | all six, patterns 1, 2 and 6 | extracted |
-| zero_weight_top, highest bottom plate of a driven zero-weight row (R21) | within 20 mV of VSS | 10.9 to 18.7 mV | all six, patterns 1, 2 and 6 | extracted |
+| zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -10.5 to -5.1 mV | all six, patterns 1, 2 and 6 | extracted |
+| zero_weight_top, highest bottom plate of a driven zero-weight row (R21) | within 20 mV of VSS | 11.3 to 18.9 mV | all six, patterns 1, 2 and 6 | extracted |
 | zero_weight_shift, line shift from 63 driven zero-weight rows (R1) | ≤ 0.05 count | 0.011 count at most | all six | extracted |
+| reset_synchroniser, register pins that RST_N reaches in the routed netlist (R23) | exactly 2 | 2, the synchroniser's flops | routed netlist | routed |
 | store_pulses over the four conversions of the random run (R2) | exactly 4 | 4 | tt | extracted |
 | strobe_delay, CLK fall to strobe (R2) | ≤ 0.76 ns | 0.73 ns | ss_cold | schematic |
 | write_during_conversion, 32 rows written between bit 5 and bit 4 (R3) | 0 wrong codes | 0 | tt | extracted |
@@ -79,7 +81,7 @@ by `model_yield`, which read 27.6 %; and `fault_logic` (CODE loaded on the edge 
 | supply_sensitivity, shift of LINE - REF per mV of analog supply step, half a count from balance (R17) | ≤ 0.005 count/mV | 0.00037 to 0.00068 count/mV | all six | extracted |
 | line_step_cap_low, smallest line step per count (R18) | ≥ 7 mV | 7.54 mV | ss_cold_cap_low | extracted |
 
-The rows unmet after three recorded attempts stand in `signoff/pending` with their best figures. The hard
+No row of the specification stands in `signoff/pending`. The hard
 counts are the counts whose trials swing from at least 7.5 counts to half a count of the other sign (32, 16,
 47, 8, 23, 40 and 55), chosen by `benches/make_stimulus.py` from the trial residues of all 65 counts. The
 crossings of the specification's ranges that the locked corners leave out are in `doc/crossed_corners.rst`,
@@ -195,12 +197,12 @@ OPEN` means that every failing item stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make patterns` | builds the sequencer and converts the pattern set on the whole column at tt, printing the codes |
+| `make patterns` | builds the sequencer and converts the pattern set back to back on the whole column at tt (`pattern_set`), printing the codes |
 | `make gds` | draws the array into `build/gds/array.gds` |
 | `make pictures` | draws `doc/array.png` and `doc/bitcell.png` from the built GDS, with KLayout's Python |
 | `make test` | runs the pytest tests, builds the sequencer and the GDS, and runs `signoff run` on every configuration in `signoff/` side by side |
 | `make every-count` | converts every count from 0 to 64 back to back at ss_cold, sf_cold and ss_cold_cap_low, in five runs of thirteen counts a corner |
-| `make mismatch-sweep` | converts the pattern set at ss_cold with ten fixed-seed mismatch samples |
+| `make mismatch-sweep` | converts the pattern set at ss_cold with ten fixed-seed mismatch samples, one run a sample |
 | `make crossed` | runs each block's shortest bench at the crossings of the specification's ranges |
 | `make sequencer-bench` | runs the sequencer's self-checking bench and reset test in Icarus |
 | `make flow` | runs the stock OpenROAD flow on the sequencer into `build/flow` |
@@ -210,47 +212,46 @@ OPEN` means that every failing item stands in `signoff/pending`.
 `.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The three sweeps are
 not part of CI.
 
-The last `.ci/run` on a clean clone took 38.9 minutes on 8 cores and 262.0 CPU-minutes, user and system
-time from `/usr/bin/time`, with `signoff/array.toml` run beside `signoff/dulmac.toml` and the extracted
-array in every whole-column bench. CI aims at 30 minutes and 200 CPU-minutes, so both are over and stand in
-`signoff/pending`. The slow corner with small capacitors added seven whole-column pattern runs and one run
-each of `step`, `zero_rows`, `storage_loop` and `supply_sensitivity`, about 24 CPU-minutes, and the supply
-benches and the later offset read about 6 more. The model and agreement benches now run four block decks at
-a time, so the planted model fault holds the end of the run for 4 minutes in place of 8.6, and the planted
-faults took 311 s of wall time in place of 512. On a machine of 2 cores the runs would take about 135
-minutes, over the 120-minute cut-off. The table gives each bench's runs in the last CI run, timed from each
-run's deck to its last output.
+The last `.ci/run` on a clean clone, at commit 7522313, took 19.4 minutes on 8 cores and 130.5 CPU-minutes,
+user and system time from `/usr/bin/time`, with `signoff/array.toml` run beside `signoff/dulmac.toml` and the
+extracted array in every whole-column bench. CI aims at 30 minutes and 200 CPU-minutes, and both are met. On
+a machine of 2 cores the same CPU time needs at least 65 minutes, within the 120-minute cut-off but over half
+of it, and that stands in `signoff/pending`. The commit before the pattern set moved into one run a corner,
+e8ebec3, took 24.6 minutes and 165 CPU-minutes in a clean-clone run on an idle 8-core machine, and its
+figures, made at 3a6647e on the machine of the run above, took 38.9 minutes and 262.0 CPU-minutes. The table
+gives each bench's runs in the last CI run, timed from each run's deck to its last output.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| `patterns` (42 at 160 MHz, 7 at 320 MHz, 4 with mismatch) | 53 | 2.90 | 154 |
-| `hard_counts` | 3 | 8.0 | 24 |
-| `dac_weights` | 20 | 0.52 | 10.4 |
-| `zero_rows` | 6 | 1.6 | 9.8 |
-| `agreement`: its block runs and seven short pattern runs, four at a time | 1 | 5.2 of wall time | about 9.5 |
-| `offset` | 150 | 0.06 | 8.5 |
-| `model`: its block runs, four at a time, and 1,000 draws | 1 | 4.2 of wall time | about 8 |
-| the planted faults: `dac_weights` and `model` again, and the sequencer bench, in copies of the project | | | 311 s of wall time |
-| `random` | 1 | 4.4 | 4.4 |
-| `step`, at ss_cold and ss_cold_cap_low | 2 | 2.0 | 4.0 |
-| `flow`, the stock OpenROAD flow on one thread and the timing of two corners | 1 | 3.9 | 3.9 |
-| `supply_step` | 1 | 3.6 | 3.6 |
-| `write_hold` | 1 | 2.7 | 2.7 |
-| `droop` | 1 | 2.6 | 2.6 |
-| `storage` | 20 | 0.11 | 2.2 |
-| `supply_sensitivity` | 6 | 0.20 | 1.2 |
-| `noise`, `storage_loop`, `decision`, `sequencer` | 10 | under 0.2 | 0.5 |
+| `pattern_set` (six corners at 160 MHz, tt at 320 MHz, two mismatch samples at ss_cold) | 9 | 6.8, 7.75 at most | 61.6 |
+| `hard_counts` | 3 | 5.3 | 16.0 |
+| `offset` | 150 | 0.05 | 6.9 |
+| `zero_rows` | 6 | 0.93 | 5.6 |
+| `dac_weights` | 20 | 0.23 | 4.6 |
+| `random` | 1 | 3.8 | 3.8 |
+| `agreement`: its block runs and seven short pattern runs, four at a time | 1 | 3.4 of wall time | about 7 |
+| `model`: its block runs, four at a time, and 1,000 draws | 1 | 2.8 of wall time | about 6 |
+| `step`, at ss_cold and ss_cold_cap_low | 2 | 1.6 | 3.1 |
+| `flow`, the stock OpenROAD flow on one thread and the timing of two corners | 1 | 2.9 | 2.9 |
+| `droop` | 1 | 2.3 | 2.3 |
+| `supply_step` | 1 | 2.2 | 2.2 |
+| `write_hold` | 1 | 1.3 | 1.3 |
+| `storage` | 20 | 0.05 | 0.9 |
+| `supply_sensitivity` | 6 | 0.10 | 0.6 |
+| `noise`, `storage_loop`, `decision`, `sequencer` | 10 | under 0.1 | 0.3 |
+| the planted faults: `dac_weights`, `model`, the sequencer bench and the flow again, in copies of the project | | | 149 s of wall time |
 | `signoff/array.toml`: DRC, LVS, extraction, `step` at ss_cold, `parasitics`, the planted layout fault | | | about 3 |
 
-The CPU time of the model and agreement benches is from `signoff sim` runs of each alone, 7.9 CPU-minutes
-for `model` at ss_cold and 9.7 for `agreement` at tt.
+The CPU time of the model and agreement benches is from `signoff sim` runs of each alone, 6.1 CPU-minutes
+for `model` at ss_cold and 6.9 for `agreement` at tt.
 
-The whole-column pattern runs hold two thirds of the time. Each is 48.5 clock periods long: the sixteen
-cycles of storage after reset, the count of 27, the write of the pattern's weights and the pattern's own
-conversion. The longest single run, a `hard_counts` run, took 8.0 minutes against its 30-minute time-out.
-The extracted array's 3,700 coupling capacitors made a whole-column run about a sixth slower than on the
-schematics (3.3 against 2.8 CPU-minutes a run, in `signoff sim` runs of the pattern bench at ss_cold side
-by side), and `dac_weights` now simulates all 64 extracted cells in place of eight schematic ones.
+The whole-column pattern set holds about half of the time. One `pattern_set` run is 161.5 clock periods
+long at 160 MHz (166.5 at 320 MHz): the sixteen cycles of storage after reset with the writes of the count
+of 27, its conversion, and then for each of the seven patterns a grant, its write and its conversion. It
+replaces seven runs of 48.5 periods, each of which repeated the first storage and the count of 27, so the
+pattern set now takes 62 CPU-minutes in place of 154. The longest single run, a `pattern_set` run at
+ff_hot, took 7.75 minutes against its 20-minute time-out. The column decks' maximum step follows
+the control budget, so the larger `sequencer_output_ns` also lengthened it.
 
 Cuts made, in the order tried, each measured on a clean clone:
 
@@ -264,6 +265,7 @@ Cuts made, in the order tried, each measured on a clean clone:
 | bypass in `dac_weights`, whose 56 idle rows are static | 226.5 |
 | the model, its agreement, the flow and the planted model and logic faults (an addition, not a cut) | 240.1 |
 | the model's and the agreement's block decks four at a time (wall time only), with the slow corner with small capacitors, the supply benches and the later offset read (additions) | 262.0 |
+| the pattern set converted back to back in one run a corner, in place of one run a pattern, and the sequencer's larger control budget, which lengthens the column decks' maximum step | 130.5 |
 
 Tried and not kept: `set xtrtol=7`, which keeps ngspice's default step tolerance where XSPICE bridges lower
 it to 1, took 37 % off a pattern run at tt, but at ss_cold the latch resolved a preamplifier output of

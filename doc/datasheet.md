@@ -46,11 +46,12 @@ registers and take theirs at a CLK rise, so RST_N must be low across at least on
 
 ![LINE - REF and CMP over the conversion of a count of 32 at ss_cold](conversion.png)
 
-The plot is the second conversion of `signoff sim signoff/dulmac.toml patterns --corner ss_cold --at
-pattern=3 --at clock_mhz=160`, made by `make plots` with the array extracted. When the rows switch, the line
-falls 31.5 counts below its stored level. The 64 trial is rejected, the 32 trial leaves the line half a
-count above, and each smaller trial takes it below and is returned, so CMP reads 0, 1, 0, 0, 0, 0 and 0 and
-the code is 32.
+The plot is the conversion of pattern 3 in `signoff sim signoff/dulmac.toml pattern_set --corner ss_cold
+--at clock_mhz=160`, made by `make plots` with the array extracted, from the CLK rise that drives the rows
+to VALID. Each trial is labelled with the code that it tries. When the rows switch, the half unit rises and
+the 64 group falls, and LINE - REF settles 31.5 counts below its stored level. The 64 trial is rejected, the
+32 trial leaves the line half a count above, and each smaller trial takes it below and is returned, so CMP
+reads 0, 1, 0, 0, 0, 0 and 0 and the code is 32.
 
 ## Ports
 
@@ -88,9 +89,9 @@ meets.
 | STORE, WIN | `storage_output_ns` after CLK | 4.4 | 3.08 ns | 0.968 ns | 1.678 ns | 0.599 ns |
 | CMP | `cmp_setup_ns` before CLK | 0.8 | 0.56 ns | 0.176 ns | 0.263 ns | none needed |
 
-The routed figures are the `flow` bench's, the kit's stock OpenROAD flow with a 5 % derate, timed one corner
-at a time. Routing, antennas, hold, slew, capacitance and fanout are clean. The hard counts at ss_cold are
-exact at 176 MHz with these limits applied.
+The routed figures are the `flow` bench's in the clean-clone CI run at commit 7522313, the kit's stock
+OpenROAD flow with a 5 % derate, timed one corner at a time. Routing, antennas, hold, slew, capacitance and fanout are clean. In the same run the hard counts at
+ss_cold are exact at 176 MHz with these limits applied.
 
 ## Results
 
@@ -101,45 +102,55 @@ the sequencer's RTL in Icarus, or the routed sequencer.
 
 ## Model
 
-The Python model in `model/` computes one conversion at a time for every count from 0 to 64. The charge on
-the line after a trial D is
+The Python model in `model/` computes one conversion at a time for every count from 0 to 64. The line's
+move V(D) from its stored level after a trial D is the level at which
 
-Q(D) = VDD · [Σ w·x·Cu(1 + δ) + k·Σ x + Cu_half(1 + δ_half) - Σ d_j·2^j·Cu(1 + δ_j)],
+∫ C_total(v) dv = VDD · [Σ w·x·Cu(1 + δ) + k·Σ (1 - w)·x + Cu_half(1 + δ_half) - Σ d_j·2^j·Cu(1 + δ_j)],
 
-the line moves until the integral of its capacitance C_total(v) over its move holds that charge, REF moves
-by the share of the line's move that it follows through the preamplifier pair, and each decision is the sign
-of LINE - REF plus the comparator's input offset, its noise and the droop since STORE fell. The `model`
-bench takes every term from block runs at the corner it runs at, through signoff's header and netlist:
+with the integral taken from the stored level to V(D). REF moves by the share of the line's move that it
+follows through the preamplifier pair, and each decision is the sign of LINE - REF plus the comparator's
+input offset, the kT/C sampled when STORE fell, the preamplifier's noise and the droop since STORE fell. Cu
+is a DAC unit with its strap, k the charge that a driven row of weight 0 couples onto the line (the cell
+unit already holds that of a row of weight 1), and the droop of a count takes the drift of the full and of
+the empty line in the share of its rows that hold a 1 and a 0, because the two drift by different amounts
+and, between tt and ss_cold, in opposite directions. The `model` bench takes every term from block runs at
+the corner it runs at, through signoff's header and netlist:
 
 | term | block run |
 |---|---|
-| Cu and the unit's mismatch sigma | `benches/dac_units.sp`, the 254 units and two half units of two DACs, drawn with a fixed seed |
+| Cu and the unit's mismatch sigma | `benches/dac_units.sp`, the 254 units and two half units of two DACs, drawn with a fixed seed; identical units fail the bench |
 | group weights, half unit, line step | `benches/dac_weights.sp`, no mismatch, extracted array |
-| C_total(v) and REF's follow | `benches/line_capacitance.sp`, an operating point and an AC probe every 25 mV from 700 mV below the stored level to 350 mV above it |
+| C_total(v), REF's follow, REF's capacitance and Cu with its strap | `benches/line_capacitance.sp`, an operating point and an AC probe every 25 mV from 700 mV below the stored level to 350 mV above it |
 | k, the coupling of a driven zero-weight row | `benches/zero_rows.sp` |
-| input offset | `benches/offset.sp`, 30 fixed-seed samples |
-| input noise | `benches/noise.sp`, an estimate from `.noise` with kT/C of LINE and REF added |
-| droop | `benches/droop.sp` |
+| input offset | `benches/offset.sp`, 30 fixed-seed samples; identical offsets fail the bench |
+| preamplifier input noise | `benches/noise.sp`, an estimate from `.noise`; the latch's noise is not included |
+| kT/C | k·T·(1/C_line + 1/C_ref) at the corner's temperature, from `line_capacitance.sp` |
+| droop of the full and the empty line | `benches/droop.sp` |
 
-It then draws 1,000 dies with a fixed seed (unit mismatch, one offset a die, and noise at each decision),
-converts every count with all 64 rows driven, and reports the share of dies whose 65 codes are all exact.
-In the `model` run of the clean-clone CI run at commit 3a6647e, the yield at ss_cold is 100 %, with these
-margin terms in counts of LINE - REF (7.57 mV a count):
+It then draws 1,000 dies with a fixed seed (unit mismatch, one offset a die, kT/C once a conversion and the
+preamplifier's noise at each decision), converts every count with all 64 rows driven, and reports the share
+of dies whose 65 codes are all exact. In the `model` run of the clean-clone CI run at commit 7522313, the
+yield at ss_cold is 100 %, with these margin terms in counts of LINE - REF (7.57 mV a count):
 
 | term | kind | figure |
 |---|---|---|
 | capacitor mismatch at count 64 | sigma | 0.025 |
 | comparator input offset | sigma, one value a die | 0.072 (mean -0.040) |
-| comparator noise and kT/C | sigma, each decision | 0.026 |
-| droop at the last decision | fixed | 0.040 |
-| coupling of 64 driven rows | fixed | -0.007 |
+| preamplifier noise, an estimate from `.noise`; the latch's noise is not included | sigma, each decision | 0.026 |
+| kT/C of LINE and REF | sigma, each conversion | 0.0067 |
+| droop at the last decision, all rows of weight 1 | fixed | 0.040 |
+| droop at the last decision, all rows of weight 0 | fixed | 0.0005 |
+| coupling of 64 driven rows of weight 0 | fixed | -0.007 |
 | 64 group against 64 cells | fixed | -0.004 |
 | half unit against half a count | fixed | 0.016 |
 
 The `agreement` bench runs the seven patterns of the pattern set at tt on a short transistor deck
 (`benches/agreement.sp`, the whole column with the array extracted, rows, half unit and 64 group switched by
-the bench with no sequencer) and the model with tt's parameters. In the same CI run, LINE - REF after the
-switch differs by 0.028 count at most.
+the bench with no sequencer) and the model with tt's parameters. It judges the shared line voltage, LINE
+against its stored level once the rows, the half unit and the 64 group have switched, in counts of the
+line's step. In the same CI run the model and the transistors differ by 0.037 count at most, and by 0.037
+count in LINE - REF, which is printed beside it. Because the model moves the line by VDD·Cu over C_total, a
+line capacitance off by a factor of 2 moves pattern 0 by about 32 counts and fails the row (a pytest case).
 
 ![code minus count over 1,000 model draws at ss_cold](model_codes.png)
 
