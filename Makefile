@@ -16,12 +16,15 @@ build/rtl/sequencer.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(RTL)
 
-gds: build/gds/array.gds
+gds: build/gds/array.gds build/gds/dac.gds
 
 build/gds/array.gds: layout/array.py
 	$(PYTHON) layout/array.py
 
-# doc/array.png and doc/bitcell.png, committed
+build/gds/dac.gds: layout/dac.py layout/array.py
+	$(PYTHON) layout/dac.py
+
+# doc/array.png, doc/bitcell.png and doc/dac.png, committed
 pictures: gds
 	$(KLAYOUT_PYTHON) layout/plot.py
 

@@ -4,56 +4,20 @@ import sys
 from pathlib import Path
 
 from benches.codes import MeasureError
+from model.netlist import NetlistError, capacitors, cards
 
 LINE = "line"
 # switching nets of a row, by their port names in the extracted netlist
 ROW_NETS = {"in": re.compile(r"in(\d+)$"), "inb": re.compile(r"inb(\d+)$"), "wl": re.compile(r"wl(\d+)$")}
-MIM = "sky130_fd_pr__cap_mim_m3_1"
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?$")
-
-
-def value(word):
-    """A SPICE number with an optional scale and unit F."""
-    found = VALUE.match(word.lower())
-    if not found:
-        raise MeasureError(f"not a capacitance: {word}")
-    number, scale = found.groups()
-    return float(number) * SCALE.get(scale, 1.0)
-
-
-def cards(text):
-    """Lines of the netlist with continuations joined and comments dropped."""
-    joined = []
-    for line in text.split("\n"):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
 
 
 def read_netlist(text):
     """Parasitic capacitors between pairs of nets, and the bottom-plate nets of the MIM units on the line."""
-    coupling = {}
-    plates = set()
-    for card in cards(text):
-        words = card.split()
-        kind = words[0][0].lower()
-        if kind == "c":
-            if len(words) < 4:
-                raise MeasureError(f"capacitor card too short: {card}")
-            first, second = sorted((words[1].lower(), words[2].lower()))
-            coupling[(first, second)] = coupling.get((first, second), 0.0) + value(words[3])
-        elif kind == "x" and any(word.lower() == MIM for word in words):
-            # a MIM's top plate comes first
-            if len(words) < 4:
-                raise MeasureError(f"capacitor instance too short: {card}")
-            if words[1].lower() == LINE:
-                plates.add(words[2].lower())
+    try:
+        coupling, mims = capacitors(cards(text))
+    except NetlistError as error:
+        raise MeasureError(str(error)) from None
+    plates = {bottom for top, bottom in mims if top == LINE}
     if not plates:
         raise MeasureError("no MIM unit has its top plate on the line")
     return coupling, plates

@@ -3,6 +3,13 @@ dac group weights against the mean cell unit on the floating line
 * KLU factors the matrix of 64 rows about five times faster than the default solver, and bypass skips the
 * transistors of the static rows. Bypass moved a group's weight by under 0.004 count and took 30 % of the time.
 .option klu bypass=1
+* the blocks around the dac, for a configuration that lists the dac alone
+.include ../cells/array.spice
+.include ../cells/bitcell.spice
+.include ../cells/write_driver.spice
+.include ../cells/line_switch.spice
+.include ../cells/comparator.spice
+.include ../cells/dac.spice
 
 * switching events fall on a grid of step times
 .param first=20n step=4n edge=100p

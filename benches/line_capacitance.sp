@@ -1,4 +1,4 @@
-line capacitance and the reference's follow against the line's level, the reference's capacitance and a dac unit
+line capacitance and the reference's follow against the line's level, the reference's capacitance and a unit capacitor
 .option num_threads=1
 .option klu
 .include ../cells/array.spice
@@ -43,6 +43,10 @@ rdb db_source db 300
 vhalfb halfb_source 0 {vdd}
 rhalfb halfb_source halfb 300
 xdac line ref db db db db db db db halfb supply 0 dac
+
+* one unit capacitor alone, whose value at the corner the model adds to the strap that the netlist gives
+xunit_probe unit_probe 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+runit_probe unit_probe 0 1k
 
 * array, every row idle and no write
 vd d_source 0 0
@@ -96,9 +100,9 @@ echo "stored_reference_ff = $&reference_ff"
 alter iref_probe acmag = 0
 alter iline_probe acmag = 1
 
-* a unit of the dac's 64 group, its capacitor and its share of the strap, for the charge of a plate's swing
-let unit_ff = 1e15 * (@c.xdac.xunit6_0.c1[capacitance] + @c.xdac.cstrap6[capacitance] / 64)
-echo "dac_unit_ff = $&unit_ff"
+* a unit's capacitor, for the charge of a plate's swing
+let unit_ff = 1e15 * @c.xunit_probe.c1[capacitance]
+echo "unit_capacitor_ff = $&unit_ff"
 
 * the line at each level, the reference floating at its stored level
 * Every op and ac run makes a new plot that drops the vectors of the last, so the loop keeps its values in

@@ -162,30 +162,11 @@ xunit0_0 LINE plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * half unit, a smaller side because the kit adds an edge bias to each side
 xhalf LINE plate_half sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
 
-* line strap over each unit, as extraction finds it on a drawn cell
-* A drawn cell couples 0.34 fF from the strap to its own plate, 3.7 % of its unit. Each group carries the
-* same for each of its units, so that a group and its count of cells move the same charge.
-.param strap=0.34f
-cstrap6 LINE plate6 {64*strap}
-cstrap5 LINE plate5 {32*strap}
-cstrap4 LINE plate4 {16*strap}
-cstrap3 LINE plate3 {8*strap}
-cstrap2 LINE plate2 {4*strap}
-cstrap1 LINE plate1 {2*strap}
-cstrap0 LINE plate0 {strap}
-cstrap_half LINE plate_half {strap/2}
-
-* line wiring estimate over the dac, matched on ref
-cline_wire LINE VSS 40f
-cref_wire REF VSS 40f
-
 * reference capacitor
-* 214 units with the wiring estimate above. 140 sit on VDD and 74 on VSS, so that a supply step after storage
-* moves REF as far as the line (design review R17). Near balance the line's plates at VDD, 127 units with
-* their strap and wiring, hold 61 % of the line. The preamplifier input loads REF as much as the line, so REF
-* holds about 6 % more than the line and 61 % of it is 140 units at every cap corner. With 132 units on VDD
-* supply_sensitivity read 0.0045 count per mV at tt, and with 140 under 0.001. Recount whenever the line's
-* parasitic changes.
+* 208 units, each with its strap to its own plate as drawn. 136 sit on VDD and 72 on VSS, so that a supply
+* step after storage moves REF as far as the line (design review R17): REF's share on VDD matches the share
+* of the line that its plates at VDD hold near balance, 127 units with their straps, with the preamplifier
+* input loading both alike. Recount whenever the line's parasitic changes.
 xref0 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref1 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref2 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -322,10 +303,10 @@ xref132 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref133 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref134 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref135 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref136 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref137 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref138 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref139 REF VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref136 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref137 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref138 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xref139 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref140 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref141 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref142 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -394,11 +375,5 @@ xref204 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref205 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref206 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xref207 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref208 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref209 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref210 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref211 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref212 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref213 REF VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .ends dac

@@ -231,20 +231,22 @@ def core(cell, y0):
     return straps, exit_x
 
 
-def unit(cell, y0, exit_x, dummy):
-    """One MIM unit with its bottom-plate exit at exit_x; a dummy has both plates tied and no met4 to LINE."""
+def unit(cell, y0, exit_x, dummy, side=UNIT):
+    """One MIM unit with its bottom-plate exit at exit_x and its met4 strap over its row; a dummy has both plates
+    tied and no met4 to LINE."""
     y = y0 + Y_UP
     via2_x = exit_x + VIA2_OFFSET
-    left = exit_x + PLATE_OFFSET
-    centre = (left + UNIT / 2, y0 + Y_UNIT)
+    # a smaller unit keeps the full unit's centre, so that its strip lines up with the others' in a column
+    centre = (exit_x + PLATE_OFFSET + UNIT / 2, y0 + Y_UNIT)
+    left = centre[0] - side / 2
 
     # via2 onto a met3 arm of the bottom plate
     square(cell, VIA2, via2_x, y, VIA2_SIZE)
     rect(cell, MET2, exit_x - VIA2_PAD / 2, y - VIA2_PAD / 2, via2_x + VIA2_PAD / 2, y + VIA2_PAD / 2)
     rect(cell, MET3, via2_x - VIA2_PAD / 2, y - ARM / 2, left, y + ARM / 2)
-    rect(cell, CAPM, left, centre[1] - UNIT / 2, left + UNIT, centre[1] + UNIT / 2)
-    rect(cell, MET3, left - PLATE_MARGIN, centre[1] - UNIT / 2 - PLATE_MARGIN,
-         left + UNIT + PLATE_MARGIN, centre[1] + UNIT / 2 + PLATE_MARGIN)
+    rect(cell, CAPM, left, centre[1] - side / 2, left + side, centre[1] + side / 2)
+    rect(cell, MET3, left - PLATE_MARGIN, centre[1] - side / 2 - PLATE_MARGIN,
+         left + side + PLATE_MARGIN, centre[1] + side / 2 + PLATE_MARGIN)
 
     # the top plate's one contact, at its centre
     square(cell, VIA3, centre[0], centre[1], VIA3_SIZE)
@@ -257,6 +259,8 @@ def unit(cell, y0, exit_x, dummy):
     else:
         square(cell, VIA1, exit_x, y, VIA1_SIZE)
         square(cell, MET1, exit_x, y, CONTACT_PAD)
+        # strap over the unit's own row
+        rect(cell, MET4, centre[0] - LINE_WIDTH / 2, y0, centre[0] + LINE_WIDTH / 2, y0 + PITCH)
     return centre
 
 
@@ -286,10 +290,8 @@ def main():
     tie_y = top_y + Y_UP
     rect(top, MET2, straps["VSS"] - STRAP / 2, tie_y - VIA2_PAD / 2, straps["VSS_GATE"], tie_y + VIA2_PAD / 2)
 
-    # LINE over the unit column, reaching every top-plate contact; it runs half a pitch past the end units
-    # so that they see the same met4 as the others
+    # LINE is the units' strips, abutting over the column
     x = centres[0][0]
-    rect(top, MET4, x - LINE_WIDTH / 2, centres[0][1] - PITCH / 2, x + LINE_WIDTH / 2, centres[-1][1] + PITCH / 2)
 
     # ports in the order of the array subcircuit, then the probed bottom plates
     label(top, MET4, "LINE", x, centres[0][1])

@@ -9,6 +9,7 @@ from benches import dac_weights as weights_bench
 from benches.codes import MeasureError, read_table
 from model.blocks import BENCHES, BlockError, assemble, figures, need, simulate, with_mismatch
 from model.column import GROUPS
+from model.netlist import NetlistError, between, capacitors, subcircuit
 
 LEVEL = re.compile(r"^level (\S+) mv = (\S+) ff, follow (\S+)$", re.M)
 UNIT = re.compile(r"^unit (\w+) (\d) (\d+) = (\S+)$", re.M)
@@ -40,10 +41,24 @@ def unit_capacitors(log, drawn=True):
     return sigma, half_sigma
 
 
+def strap_ff(netlist):
+    """A 64-group unit's capacitance to the line outside its MIM, in fF, from the dac in the blocks' netlist.
+
+    A drawn dac gives the strap over each plate and its wiring; a schematic dac has none.
+    """
+    try:
+        coupling, mims = capacitors(subcircuit(netlist, "dac"))
+    except NetlistError as error:
+        raise BlockError(f"the netlist's dac: {error}") from None
+    units = sum(1 for top, bottom in mims if (top, bottom) == ("line", "plate6"))
+    if units != GROUPS[0]:
+        raise BlockError(f"the netlist's dac has {units} units on plate6, not {GROUPS[0]}")
+    return between(coupling, "line", "plate6") * 1e15 / units
+
+
 def line_tables(log):
     """Line levels in mV, the line's capacitance in fF and the reference's follow, the reference's capacitance
-    at its stored level in fF, and a dac unit's capacitance to the line in fF, its capacitor and its strap,
-    from line_capacitance."""
+    at its stored level in fF, and a unit capacitor at the corner in fF, from line_capacitance."""
     rows = [tuple(float(value) for value in match) for match in LEVEL.findall(log)]
     if len(rows) < 3:
         raise BlockError(f"line_capacitance listed {len(rows)} levels")
@@ -52,9 +67,9 @@ def line_tables(log):
         raise BlockError("line_capacitance levels do not rise through the stored level")
     found = figures(log)
     reference = need(found, "stored_reference_ff", "line_capacitance")
-    unit = need(found, "dac_unit_ff", "line_capacitance")
+    unit = need(found, "unit_capacitor_ff", "line_capacitance")
     if not reference > 0 or not unit > 0:
-        raise BlockError(f"line_capacitance gave the reference {reference} fF and a dac unit {unit} fF")
+        raise BlockError(f"line_capacitance gave the reference {reference} fF and a unit {unit} fF")
     return levels, capacitance, follow, reference, unit
 
 
@@ -103,8 +118,10 @@ class Runs:
         return tuple(measured[size] for size in GROUPS), measured[0.5], 1e3 * unit_volts
 
     def line(self):
+        """The line tables, and a dac unit's capacitance to the line in fF, its capacitor and its strap."""
         folder, _ = self.run("line_capacitance", "line_capacitance.sp")
-        return line_tables((folder / "run.log").read_text())
+        levels, capacitance, follow, reference, unit = line_tables((folder / "run.log").read_text())
+        return levels, capacitance, follow, reference, unit + strap_ff(self.corner.netlist.read_text())
 
     def coupling_units(self):
         """Line shift that one driven zero-weight row makes, in cell units."""

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from benches.array_parasitics import line_figures, read_netlist, value
+from benches.array_parasitics import line_figures, read_netlist
+from model.netlist import value
 from benches.codes import MeasureError
 
 CASE = Path(__file__).parent / "cases" / "array_parasitics.spice"

@@ -27,41 +27,79 @@ def test_patch_says_it_is_a_test_bug(patch):
     assert "deliberate test bug" in patch.read_text().split("\n")[0]
 
 
-@pytest.mark.parametrize("patch, target", [("dac_group.patch", "cells/dac.spice"),
-                                           ("unit_contact.patch", "layout/array.py"),
-                                           ("code_edge.patch", "rtl/sequencer.sv"),
-                                           ("code_reset.patch", "rtl/sequencer.sv"),
-                                           ("no_synchroniser.patch", "rtl/sequencer.sv"),
-                                           ("half_unit.patch", "cells/dac.spice")])
-def test_patch_applies_cleanly(tmp_path, patch, target):
-    folder = copy_of(tmp_path, target)
+DRAWN_DAC = ("cells/dac.spice", "layout/dac.py")
+
+
+@pytest.mark.parametrize("patch, targets", [("dac_group.patch", DRAWN_DAC),
+                                            ("unit_contact.patch", ("layout/array.py",)),
+                                            ("dac_unit_plate.patch", ("layout/dac.py",)),
+                                            ("code_edge.patch", ("rtl/sequencer.sv",)),
+                                            ("code_reset.patch", ("rtl/sequencer.sv",)),
+                                            ("no_synchroniser.patch", ("rtl/sequencer.sv",)),
+                                            ("half_unit.patch", DRAWN_DAC)])
+def test_patch_applies_cleanly(tmp_path, patch, targets):
+    folder = copy_of(tmp_path, *targets)
     result = apply(folder, FAULTS / patch, "--dry-run")
     assert result.returncode == 0, result.stdout + result.stderr
     assert "fuzz" not in result.stdout.lower()
 
 
-def patched(tmp_path, target, patch):
-    """The target's text before and after the patch, applied to a copy."""
-    folder = copy_of(tmp_path, target)
+def patched(tmp_path, target, patch, others=()):
+    """The target's text before and after the patch, applied to a copy that holds the patch's other files."""
+    folder = copy_of(tmp_path, target, *others)
     before = (folder / target).read_text()
     result = apply(folder, FAULTS / patch)
     assert result.returncode == 0, result.stdout + result.stderr
     return before, (folder / target).read_text()
 
 
-def test_dac_group_patch_leaves_out_one_unit_of_the_16_group(tmp_path):
-    before, after = (text.split("\n") for text in patched(tmp_path, "cells/dac.spice", "dac_group.patch"))
-    removed = [line for line in before if line not in after]
-    assert len(before) - len(after) == 1
-    assert len(removed) == 1 and removed[0].startswith("xunit4_")
-    assert sum(line.startswith("xunit4_") for line in after) == 15
+def changed_lines(before, after):
+    before, after = before.split("\n"), after.split("\n")
+    assert len(before) == len(after)
+    return [(old, new) for old, new in zip(before, after) if old != new]
 
 
-def test_half_unit_patch_draws_the_half_unit_at_full_size(tmp_path):
-    before, after = (text.split("\n") for text in patched(tmp_path, "cells/dac.spice", "half_unit.patch"))
-    changed = [line for line in after if line not in before]
-    assert changed == ["xhalf LINE plate_half sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
-    assert len(after) == len(before)
+def placement(text):
+    """The dac's placement table, row 15 first, and its nets by key."""
+    namespace = {}
+    start, end = text.index("PLACEMENT = ["), text.index("ROWS = ")
+    exec(text[start:end], namespace)
+    return namespace["PLACEMENT"], namespace["NETS"]
+
+
+def unit_counts(text):
+    rows, nets = placement(text)
+    counts = {}
+    for row in rows:
+        for key in row:
+            counts[nets[key]] = counts.get(nets[key], 0) + 1
+    return counts
+
+
+def test_dac_group_patch_wires_one_unit_of_the_16_group_to_vss_in_both_views(tmp_path):
+    before, after = patched(tmp_path, "cells/dac.spice", "dac_group.patch", ("layout/dac.py",))
+    assert changed_lines(before, after) == [("xunit4_8 LINE plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
+                                             "xunit4_8 LINE VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2")]
+    before, after = patched(tmp_path / "layout", "layout/dac.py", "dac_group.patch", ("cells/dac.spice",))
+    assert unit_counts(before)["plate4"] == 16 and unit_counts(after)["plate4"] == 15
+    assert unit_counts(after)["VSS"] == unit_counts(before)["VSS"] + 1
+    assert len(changed_lines(before, after)) == 1
+
+
+def test_half_unit_patch_draws_the_half_unit_at_full_size_in_both_views(tmp_path):
+    before, after = patched(tmp_path, "cells/dac.spice", "half_unit.patch", ("layout/dac.py",))
+    assert [new for _, new in changed_lines(before, after)] == [
+        "xhalf LINE plate_half sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
+    before, after = patched(tmp_path / "layout", "layout/dac.py", "half_unit.patch", ("cells/dac.spice",))
+    assert [new for _, new in changed_lines(before, after)] == [
+        "HALF = 2  # side of the half unit, as in the schematic"]
+
+
+def test_dac_unit_plate_patch_moves_one_unit_from_the_64_group_to_the_32(tmp_path):
+    before, after = patched(tmp_path, "layout/dac.py", "dac_unit_plate.patch")
+    assert unit_counts(before)["plate6"] == 64 and unit_counts(after)["plate6"] == 63
+    assert unit_counts(after)["plate5"] == 33
+    assert len(changed_lines(before, after)) == 1
 
 
 def test_unit_contact_patch_leaves_out_one_contact(tmp_path):

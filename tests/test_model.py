@@ -11,7 +11,7 @@ import pytest
 
 from model import column
 from model.blocks import BlockError, Corner, expand, figures, kelvin, with_mismatch
-from model.runs import DACS, droop_rates, line_tables, spread, together, unit_capacitors
+from model.runs import DACS, droop_rates, line_tables, spread, strap_ff, together, unit_capacitors
 
 LEVELS = (-700.0, -350.0, 0.0, 350.0)
 # a cell of 10 fF swung by 1.8 V onto 2250 fF moves the line by 8 mV, the measured step
@@ -275,7 +275,7 @@ def test_droop_rates_with_a_figure_missing_or_broken_fail(found):
 
 LINE_LOG = """Note: no compatibility mode
 stored_reference_ff = 2136.55
-dac_unit_ff = 9.585
+unit_capacitor_ff = 9.585
 level -50 mv = 1990.5 ff, follow 0.01
 level 0 mv = 2009.42 ff, follow 0.038896
 level 50 mv = 1991.39 ff, follow 0.0403606
@@ -295,12 +295,38 @@ def test_line_tables_known_answer():
     LINE_LOG.replace("level 50", "level -60"),
     LINE_LOG.replace("level -50", "level 10").replace("level 0 ", "level 20 "),
     LINE_LOG.replace("stored_reference_ff = 2136.55\n", ""),
-    LINE_LOG.replace("dac_unit_ff = 9.585", "dac_unit_ff = 0"),
+    LINE_LOG.replace("unit_capacitor_ff = 9.585", "unit_capacitor_ff = 0"),
     LINE_LOG.replace("2136.55", "unread"),
 ])
 def test_line_tables_short_missing_or_out_of_order_fails(log):
     with pytest.raises(BlockError):
         line_tables(log)
+
+
+def dac_netlist(strap_cards, units=64):
+    unit_cards = [f"X{index} LINE plate6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2" for index in range(units)]
+    return "\n".join([".subckt array LINE", "C9 LINE plate6 1p", ".ends",
+                      ".subckt dac LINE REF DB6 VDD VSS"] + unit_cards + strap_cards + [".ends"])
+
+
+def test_strap_known_answer():
+    # 21.76 fF over 64 units is 0.34 fF a unit, and another block's coupling is not read
+    assert strap_ff(dac_netlist(["C0 LINE plate6 20f", "C1 plate6 LINE 1.76f", "C2 LINE plate5 5f"])) == \
+        pytest.approx(0.34)
+
+
+def test_schematic_dac_has_no_strap():
+    assert strap_ff(dac_netlist([])) == 0.0
+
+
+@pytest.mark.parametrize("netlist", [
+    dac_netlist(["C0 LINE plate6 20f"], units=63),
+    dac_netlist(["C0 LINE plate6 twenty"]),
+    dac_netlist([]).replace(".subckt dac", ".subckt dac_old"),
+])
+def test_strap_of_a_broken_dac_fails(netlist):
+    with pytest.raises(BlockError):
+        strap_ff(netlist)
 
 
 def test_spread_known_answer_and_too_few_values():
