@@ -243,3 +243,31 @@ plus strap that the line itself carries. The same ``supply_step`` run reads 47, 
 five corners. Both are ``signoff sim`` runs with the array extracted. With the fix, the hard counts at
 ss_cold and 176 MHz read no wrong code, ``droop`` at ff_hot reads 0.027 count, and the storage loop's phase
 margin at ss_cold reads 94°.
+
+Plate wiring of the first drawn DAC
+-----------------------------------
+
+The first drawing placed units of the 64, 32, 16 and 8 groups in every one of the eight LINE columns, so
+each column carried five plate tracks. The fringe of LINE's strips reached the tracks of the other groups
+beside them, and LINE to its own plate read from 0.346 fF a unit on the 64 group to 0.395 fF on the 8 group,
+against 0.341 fF on a drawn cell. Met2 on VSS over the tracks brought every group within 0.0015 fF of the
+cell, but the plate nets then carried 846 fF of wiring against 1,485 fF of MIM, 33 fF on the 1 group's
+plate against its 12 fF unit. In ``signoff run signoff/dac.toml`` the 4 group's plate rose with a time
+constant of about 0.4 ns at ss_cold, and ``dac_ratio`` failed its settling check, with the line still
+moving 0.019 count a nanosecond 3.7 ns after the step. By the plates' share of the energy at tt, the same
+wiring would also have added about 2.7 pJ against the 2 pJ left under 25 pJ, an estimate that was not
+simulated.
+
+Each LINE column now holds one group, the 64 group in four columns and the 32 group in two, placed in
+point symmetry about the centre, and the two middle columns hold the 16 group and the small groups. A
+column's tracks then belong to its own group, no shield is needed, and each bus spans only its own tracks
+and its inverter. The plate wiring is 275 fF in all. LINE to each group's plate reads 0.344 to 0.369 fF a
+unit, ``dac_ratio`` reads 0.024 count at ss_cold, and the random run at tt reads 23.9 pJ (``signoff sim``
+with the array and the DAC extracted).
+
+A LINE strip over the top dummy row
+-----------------------------------
+
+A dummy's tie runs in met4 from the via3 on its arm to its centre contact, so a LINE or REF spine run
+straight up over the top dummy row would short to it. Each spine jogs in met4 above the last live row into
+the gap on its right, where no plate track runs, and rises beside the tie.

@@ -256,3 +256,22 @@ design and the run that covers it. A run marked as not built is listed in ``sign
        counts at 176 MHz cover the other corners.
      - ``hard_counts`` at ss_cold at 176 MHz (row ``hard_codes_margin``) and the ``flow`` setup rows, with
        the factor applied.
+   * - R27
+     - The met4 over a cell's unit, which couples 0.34 fF from LINE to the unit's own plate, was the
+       array's one LINE strip and not part of the shared unit, so each drawn DAC unit would carry whatever
+       strip the DAC's script drew. A strip 0.05 µm wider moves the 64 group 0.19 count against the cells,
+       which ``dac_ratio`` cannot see.
+     - serious
+     - ``unit()`` in ``layout/array.py`` draws the strip over its own row, and both scripts draw every unit
+       with it. LINE and REF leave the DAC's columns outside the plates. REF is recounted against the
+       extracted line to 208 units, 136 of them on VDD.
+     - ``dac_weight_error`` and ``supply_sensitivity`` with the DAC extracted, and the ``strap`` rows of
+       ``signoff/dac.toml``, which print LINE to each group's plate per unit.
+   * - R28
+     - The line's capacitance changes by about 1 % over 64 counts, so a perfect DAC whose groups are each
+       stepped alone from the stored level reads the 64 group at 63.68 counts and fails a 0.1 count bound
+       against its own mean unit.
+     - serious
+     - ``dac_ratio`` runs the deck of ``dac_weights``, whose floating steps are all within a few counts of
+       the stored level, and refers each group to the DAC's mean unit from the same fit.
+     - ``dac_ratio`` on the extracted DAC at ss_cold (row ``dac_ratio``).

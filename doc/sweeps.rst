@@ -1,8 +1,8 @@
 Sweeps
 ======
 
-Two sweeps are longer than CI can hold. Both run as make targets on the whole column with the drawn
-array's extracted netlist, and their results are recorded here, failures too.
+Two sweeps are longer than CI can hold. Both run as make targets on the whole column with the extracted
+netlists of the drawn blocks, and their results are recorded here, failures too.
 
 Every count
 -----------
@@ -38,10 +38,11 @@ ss_cold_cap_low 39 to 51   39 to 51     0
 ss_cold_cap_low 52 to 64   52 to 64     0
 =============== ========== ============ ===========
 
-These runs were made at commit 7522313, with the trial path's controls at 2.25 times the register's
-clock-to-Q (1.575 ns at the three corners) and STORE and WIN at 4.4 times it (3.08 ns), the budgets to which
-the routed sequencer is held. The same sweep read every count right four times before: at commit 97699db with
-the controls at 1.295 ns and 140 of REF's units on VDD, at commit 92ee41e with REF on VSS in full, on the
+These runs were made at commit 13ce477, with the array and the DAC both extracted, the trial path's controls
+at 2.25 times the register's clock-to-Q (1.575 ns at the three corners) and STORE and WIN at 4.4 times it
+(3.08 ns), the budgets to which the routed sequencer is held. The same sweep read every count right five times
+before: at commit 7522313 with the DAC as a schematic with estimated strap and wire loads, at commit 97699db
+with the controls at 1.295 ns and 140 of REF's units on VDD, at commit 92ee41e with REF on VSS in full, on the
 extracted array with ``cmp_setup_ns`` at 0.15 ns, and on the schematics with estimated wire loads before the
 array was drawn.
 
@@ -55,7 +56,8 @@ weight write, so a run reads eight codes.
 
 Every one of the ten runs read all eight codes right, 27, 0, 32, 1, 63, 0, 64 and 1, so 80 codes in all.
 
-These runs were made at commit 7522313, with the control budgets of the every-count sweep above. The same
+These runs were made at commit 7522313, with the control budgets of the every-count sweep above and the DAC
+as a schematic with estimated strap and wire loads. They were not rerun with the DAC extracted. The same
 patterns read every code right in the earlier sweeps, which converted one pattern a run after the count of
 27: at commit 77bdfab with 140 of REF's units on VDD and the controls at 1.295 ns, on the extracted array before the
 reset synchroniser with ``cmp_setup_ns`` at 0.15 ns, and on the schematics with estimated wire loads.

@@ -110,7 +110,7 @@ move V(D) from its stored level after a trial D is the level at which
 with the integral taken from the stored level to V(D). REF moves by the share of the line's move that it
 follows through the preamplifier pair, and each decision is the sign of LINE - REF plus the comparator's
 input offset, the kT/C sampled when STORE fell, the preamplifier's noise and the droop since STORE fell. Cu
-is a DAC unit with its strap, k the charge that a driven row of weight 0 couples onto the line (the cell
+is a DAC unit with its strap (the unit capacitor and the metal 4 over its plate), k the charge that a driven row of weight 0 couples onto the line (the cell
 unit already holds that of a row of weight 1), and the droop of a count takes the drift of the full and of
 the empty line in the share of its rows that hold a 1 and a 0, because the two drift by different amounts
 and, between tt and ss_cold, in opposite directions. The `model` bench takes every term from block runs at
@@ -118,9 +118,10 @@ the corner it runs at, through signoff's header and netlist:
 
 | term | block run |
 |---|---|
-| Cu and the unit's mismatch sigma | `benches/dac_units.sp`, the 254 units and two half units of two DACs, drawn with a fixed seed; identical units fail the bench |
-| group weights, half unit, line step | `benches/dac_weights.sp`, no mismatch, extracted array |
-| C_total(v), REF's follow, REF's capacitance and Cu with its strap | `benches/line_capacitance.sp`, an operating point and an AC probe every 25 mV from 700 mV below the stored level to 350 mV above it |
+| the unit's mismatch sigma | `benches/dac_units.sp`, 254 unit capacitors and two half units of the kit, drawn with a fixed seed; identical units fail the bench |
+| group weights, half unit, line step | `benches/dac_weights.sp`, no mismatch, extracted array and DAC |
+| C_total(v), REF's follow, REF's capacitance and a unit capacitor | `benches/line_capacitance.sp`, an operating point and an AC probe every 25 mV from 700 mV below the stored level to 350 mV above it |
+| a 64-group unit's strap | the extracted DAC in signoff's netlist, LINE to the 64 group's plate over its 64 units |
 | k, the coupling of a driven zero-weight row | `benches/zero_rows.sp` |
 | input offset | `benches/offset.sp`, 30 fixed-seed samples; identical offsets fail the bench |
 | preamplifier input noise | `benches/noise.sp`, an estimate from `.noise`; the latch's noise is not included |
