@@ -76,13 +76,13 @@ def unit_counts(text):
     return counts
 
 
-def test_dac_group_patch_wires_one_unit_of_the_16_group_to_vss_in_both_views(tmp_path):
+def test_dac_group_patch_wires_one_unit_of_the_16_group_to_the_8_group_in_both_views(tmp_path):
     before, after = patched(tmp_path, "cells/dac.spice", "dac_group.patch", ("layout/dac.py",))
     assert changed_lines(before, after) == [("xunit4_8 LINE plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
-                                             "xunit4_8 LINE VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2")]
+                                             "xunit4_8 LINE plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2")]
     before, after = patched(tmp_path / "layout", "layout/dac.py", "dac_group.patch", ("cells/dac.spice",))
     assert unit_counts(before)["plate4"] == 16 and unit_counts(after)["plate4"] == 15
-    assert unit_counts(after)["VSS"] == unit_counts(before)["VSS"] + 1
+    assert unit_counts(after)["plate3"] == unit_counts(before)["plate3"] + 1
     assert len(changed_lines(before, after)) == 1
 
 

@@ -11,20 +11,25 @@ measured, and the line's total capacitance sets the step size but not the code.
  X[63:0] ──► row drivers ──IN/INB──► 64 bit cells ──Cu each──┐
  WSEL, WE, D ─► word-line and bit-line drivers ─► WL, BL, BLB │
                                                              LINE ──► preamp ─► StrongARM ─► SR latch ─► CMP
-                            DAC 64,32,16,8,4,2,1 Cu ─────────┤   ▲  (REF, 214 Cu, on its other input)
+                            DAC 64,32,16,8,4,2,1 Cu ─────────┤   ▲  (REF, 208 Cu, on its other input)
                             half unit 0.5 Cu ────────────────┘   └── storage gates (line switches)
  CLK, RST_N ──► sequencer (SystemVerilog) ──► STORE, EN, DAC[6:0], HALF, STROBE_EN, WIN; CODE[6:0], VALID
 ```
 
 ## Results
 
-Every figure below comes from the last run of `.ci/run` on a clean clone, at commit 7522313, that is
-`signoff run signoff/dulmac.toml`, unless the row names another run. It ends in SIGNOFF PASS, with every row
-met. The source column says what was simulated. "Extracted" means the drawn array's capacitance-only
-extraction among the schematics of the other blocks, which are not drawn yet. "Schematic" means a block bench that holds no array. "Model" means the Python model with its
+Every figure below comes from the last run of `.ci/run` on a clean clone, at commit 210cef7, that is
+`signoff run signoff/dulmac.toml`, unless the row names another run. In that run all 33 rows were met, and
+`signoff/dac.toml` and `signoff/array.toml` ended in SIGNOFF PASS, but `signoff/dulmac.toml` ended in
+SIGNOFF FAIL, because the planted fault `fault_dac_group` then wired a 16-group unit to VSS, which gave its
+column a sixth plate net and made `layout/dac.py` stop. The patch now wires that unit to the 8 group's plate
+instead, and the whole of CI has not been run again since. The source column says what was simulated.
+"Extracted" means the drawn array's and the drawn DAC's capacitance-only extraction among the schematics of
+the other blocks (comparator, line switches, row drivers and write driver), which are not drawn yet.
+"Schematic" means a block bench that holds neither. "Model" means the Python model with its
 parameters from block runs at the same corner (`model` bench). "RTL" means the sequencer in Icarus, and
 "routed" the sequencer after the stock OpenROAD flow. `signoff` reports the extracted runs as met on the
-schematic, since the blocks around the array have no layout yet. Corners are those of the limits file, tt
+schematic, since the blocks around the array and the DAC have no layout yet. Corners are those of the limits file, tt
 (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ff_hot (1.98 V, 85 °C), sf_cold and fs_hot, and the project's own
 ss_cold_cap_low (ss, 1.62 V, -40 °C, res high, cap low), where the unit is smallest against the line's fixed
 parasitic. Every row without a corners key runs at all six.
@@ -36,19 +41,19 @@ parasitic. Every row without a corners key runs at all six.
 | hard_codes_margin, the hard counts at 176 MHz | 0 | 0 | ss_cold | extracted |
 | mismatch_codes, the pattern set with 2 mismatch samples | 0 | 0 in both runs | ss_cold | extracted |
 | random_codes, wrong codes over four random conversions | 0 | 0 | tt | extracted |
-| energy per conversion, analog blocks, row drivers and the buffers that drive them | ≤ 25 pJ | 23.0 pJ | tt | extracted |
-| line_step, smallest line step per count | ≥ 7 mV | 7.81 mV | ss_cold | extracted |
-| droop over 94 ns, patterns 5 and 6 | ≤ 0.25 count | 0.027 count | ff_hot | extracted |
+| energy per conversion, analog blocks, row drivers and the buffers that drive them | ≤ 25 pJ | 23.9 pJ | tt | extracted |
+| line_step, smallest line step per count | ≥ 7 mV | 7.80 mV | ss_cold | extracted |
+| droop over 94 ns, patterns 5 and 6 | ≤ 0.25 count | 0.019 count | ff_hot | extracted |
 | comparator_offset, residual sigma of 30 samples | ≤ 1 mV | 0.68, 0.54, 0.82, 0.55 and 0.75 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
 | storage_loop_phase_margin | ≥ 60° | 93.5° to 94.5° | all six | schematic |
-| dac_weight_error, largest group error, 20 samples | ≤ 0.25 count | 0.118 count | ss_cold | extracted |
-| dac_weight_sigma, sigma of the 64 group's error, 20 samples | 0.025 to 0.1 count | 0.044 count | ss_cold | extracted |
+| dac_weight_error, largest group error, 20 samples | ≤ 0.25 count | 0.103 count | ss_cold | extracted |
+| dac_weight_sigma, sigma of the 64 group's error, 20 samples | 0.025 to 0.1 count | 0.042 count | ss_cold | extracted |
 | stored_offset, sigma of 30 samples (reported) | none | 1.12 to 1.15 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
 | comparator_noise, the preamplifier's input noise estimate from `.noise`, without the latch and without kT/C (reported) | none | 246 µV at tt, 193 µV at ss_cold | tt, ss_cold | extracted |
 | fast_codes, pattern set at 320 MHz (stretch) | 0 | 0 | tt | extracted |
 | model_yield, share of 1,000 draws with all 65 counts exact | ≥ 99 % | 100 % | ss_cold | model |
 | yield_older_mim_pct, the same with the older MIM mismatch figure (reported) | none | 98.9 % | ss_cold | model |
-| model_agreement, LINE against its stored level after the share, model against transistors | ≤ 0.25 count | 0.037 count (0.037 count in LINE - REF) | tt | model and extracted |
+| model_agreement, LINE against its stored level after the share, model against transistors | ≤ 0.25 count | 0.039 count | tt | model and extracted |
 | sequencer_bench, failures of the self-checking bench | 0 | 0 | logic | RTL |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | logic | RTL |
 | flow_violations | 0 | 0 | slow and fast | routed |
@@ -60,16 +65,16 @@ the analog supply, which feeds the analog blocks, the row drivers and the column
 (EN, the DAC plate inverters, HALF, the storage gates, the strobe enable and CMP). The sequencer's logic and
 the write path (the write enable gate, the data buffer and the write driver) are left out.
 
-The planted faults were caught: `fault_dac_group` (one unit left out of the 16 group) by `dac_weight_error`,
-which read 0.94 to 1.01 count in all 20 samples; `fault_model` (the half unit drawn at a full unit's size)
-by `model_yield`, which read 32.2 %; `fault_logic` (CODE loaded on the edge that registers bit 0) by
-`sequencer_bench`, with 91 failures; and `fault_synchroniser` (the reset synchroniser removed) by
-`reset_synchroniser`, which read 31 register pins. The design review's own rows are judged in the same run.
+In that run the planted faults `fault_model` (the half unit drawn at a full unit's size in the schematic and
+the layout) was caught by `model_yield`, which read 34 %, `fault_logic` (CODE loaded on the edge that
+registers bit 0) by `sequencer_bench`, and `fault_synchroniser` (the reset synchroniser removed) by
+`reset_synchroniser`. `fault_dac_group` failed to build, as said above, and `fault_dac_layout` (one 64-group
+unit tied to the 32 group's plate) was caught by LVS of `signoff/dac.toml`. The design review's own rows are judged in the same run.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -10.5 to -5.1 mV | all six, patterns 1, 2 and 6 | extracted |
-| zero_weight_top, highest bottom plate of a driven zero-weight row (R21) | within 20 mV of VSS | 11.3 to 18.9 mV | all six, patterns 1, 2 and 6 | extracted |
+| zero_weight_bottom, lowest bottom plate of a driven zero-weight row (R1) | within 20 mV of VSS | -9.8 to -4.0 mV | all six, patterns 1, 2 and 6 | extracted |
+| zero_weight_top, highest bottom plate of a driven zero-weight row (R21) | within 20 mV of VSS | 8.7 to 15.0 mV | all six, patterns 1, 2 and 6 | extracted |
 | zero_weight_shift, line shift from 63 driven zero-weight rows (R1) | ≤ 0.05 count | 0.011 count at most | all six | extracted |
 | reset_synchroniser, register pins that RST_N reaches in the routed netlist (R23) | exactly 2 | 2, the synchroniser's flops | routed netlist | routed |
 | store_pulses over the four conversions of the random run (R2) | exactly 4 | 4 | tt | extracted |
@@ -78,8 +83,8 @@ by `model_yield`, which read 32.2 %; `fault_logic` (CODE loaded on the edge that
 | storage_common_mode, error after 4 cycles from a 100 mV common offset, 10 samples (R4) | ≤ 0.4 mV | 0.057 mV | tt, 160 and 320 MHz | schematic |
 | decision_time, strobe to CMP for half a count (R7) | ≤ 1.2 ns | 0.59 ns | ss_cold | schematic |
 | supply_step_codes, 47, 32, 23 and 40 with 30 mV analog supply steps up and down (R17) | 0 wrong codes | 0 | ss_cold | extracted |
-| supply_sensitivity, shift of LINE - REF per mV of analog supply step, half a count from balance (R17) | ≤ 0.005 count/mV | 0.00037 to 0.00068 count/mV | all six | extracted |
-| line_step_cap_low, smallest line step per count (R18) | ≥ 7 mV | 7.54 mV | ss_cold_cap_low | extracted |
+| supply_sensitivity, shift of LINE - REF per mV of analog supply step, half a count from balance (R17) | ≤ 0.005 count/mV | 0.00070 to 0.00101 count/mV | all six | extracted |
+| line_step_cap_low, smallest line step per count (R18) | ≥ 7 mV | 7.53 mV | ss_cold_cap_low | extracted |
 
 No row of the specification stands in `signoff/pending`. The hard
 counts are the counts whose trials swing from at least 7.5 counts to half a count of the other sign (32, 16,
@@ -176,16 +181,46 @@ in metal 2. `layout/plot.py` draws the pictures below from the built GDS.
 | the planted fault `fault_layout`, one unit's top-plate contact left out | lvs fails | caught | the same |
 
 The 0.34 fF from LINE to each unit's own plate is the metal 4 over the MIM, which extraction counts beside
-the MIM itself. The DAC units carry the same load in `cells/dac.spice`, so that a group and its count of
-drawn cells move the same charge (`doc/design_failures.rst`). `signoff/dulmac.toml` lists the array with its
-layout, so every whole-column bench and `dac_weights` simulate the extracted array. A run with
-`--schematic` takes `cells/array.spice`, which has no strap, against the strapped DAC, and reads the 64
-group about 2 counts heavy. The benches probe the bottom plates by their extracted names, such as
+the MIM itself. `unit()` in `layout/array.py` draws that strip with every unit, and the DAC's script draws its
+units with the same function, so that a group and its count of drawn cells move the same charge.
+`signoff/dulmac.toml` lists the array with its layout, so every whole-column bench and `dac_weights` simulate
+the extracted array. A run with `--schematic` takes schematics without straps for both. The benches probe the bottom plates by their extracted names, such as
 `xcell1_bot`, which a `--schematic` run does not have.
 
 ![the drawn array, row 0 on the left](doc/array.png)
 
 ![one row: the 6T core, the AND gate and the unit MIM](doc/bitcell.png)
+
+### Drawn DAC
+
+`layout/dac.py` draws the DAC with REF's capacitor into `build/gds/dac.gds`, from the unit of
+`layout/array.py`: 21 columns of 16 units at 5.0 µm by 3.5 µm inside a ring of dummy units with both plates on
+VSS, and the 16 plate inverters below. Eight LINE columns hold one group each, the 64 group in four and the
+32 group in two, and the two middle columns hold the 16 group and the 8, 4, 2 and 1 groups and the half unit.
+REF's 13 columns (136 units on VDD, 72 on VSS) are interleaved with them, and every net is point-symmetric
+about the centre. Each unit's plate leaves on its own metal 3 arm to a metal 1 track of its column, the
+tracks reach metal 2 buses below the array, and each bus spans only its own tracks and inverter. LINE and REF
+run over their own units only and leave above the array, LINE on metal 5 and REF on metal 4.
+`signoff/dac.toml` judges the drawing alone, and `signoff/dulmac.toml` lists the DAC with its layout, so
+every whole-column bench, `dac_weights` and the model's block runs simulate it extracted. The comparator,
+the line switches, the row drivers and the write driver are still schematics.
+
+| figure | limit | drawn | run |
+|---|---|---|---|
+| size | none | 113.7 µm by 84.8 µm, 9,642 µm² | `signoff run signoff/dac.toml` |
+| DRC errors, KLayout and Magic | 0 | 0 | the same |
+| LVS | match | 38 merged devices and 20 nets match | the same |
+| dac_ratio, each group and the half unit against its share of the DAC's mean unit | ≤ 0.1 count | 0.024 count, the half unit | the same, ss_cold |
+| LINE to a group's plate outside the MIMs, per unit (reported) | none | 0.344 (64 and 32 groups), 0.348 (16), 0.353 (8), 0.355 (4), 0.369 (2), 0.366 (1) and 0.256 fF (half unit) | the same, extracted |
+| plate wiring of the eight plate nets | none | 275 fF in all | `build/extracted/dac.spice` |
+| LINE to VDD and VSS, and to REF | none | 26 fF and 23 fF | the same |
+| the planted fault `fault_dac_layout`, one 64-group unit on the 32 group's plate | lvs fails | caught | `signoff run signoff/dac.toml` |
+
+The interior drawn cell reads 0.341 fF a unit in the array's extraction. The first drawing mixed the groups in
+every column and needed shields over the tracks, and its plate wiring failed the settling of `dac_ratio`
+(`doc/design_failures.rst`).
+
+![the drawn DAC, LINE and REF on top and the plate inverters below](doc/dac.png)
 
 ## Use
 
@@ -198,8 +233,8 @@ OPEN` means that every failing item stands in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make patterns` | builds the sequencer and converts the pattern set back to back on the whole column at tt (`pattern_set`), printing the codes |
-| `make gds` | draws the array into `build/gds/array.gds` |
-| `make pictures` | draws `doc/array.png` and `doc/bitcell.png` from the built GDS, with KLayout's Python |
+| `make gds` | draws the array and the DAC into `build/gds/array.gds` and `build/gds/dac.gds` |
+| `make pictures` | draws `doc/array.png`, `doc/bitcell.png` and `doc/dac.png` from the built GDS, with KLayout's Python |
 | `make test` | runs the pytest tests, builds the sequencer and the GDS, and runs `signoff run` on every configuration in `signoff/` side by side |
 | `make every-count` | converts every count from 0 to 64 back to back at ss_cold, sf_cold and ss_cold_cap_low, in five runs of thirteen counts a corner |
 | `make mismatch-sweep` | converts the pattern set at ss_cold with ten fixed-seed mismatch samples, one run a sample |
@@ -212,14 +247,16 @@ OPEN` means that every failing item stands in `signoff/pending`.
 `.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The three sweeps are
 not part of CI.
 
-The last `.ci/run` on a clean clone, at commit 7522313, took 19.4 minutes on 8 cores and 130.5 CPU-minutes,
-user and system time from `/usr/bin/time`, with `signoff/array.toml` run beside `signoff/dulmac.toml` and the
-extracted array in every whole-column bench. CI aims at 30 minutes and 200 CPU-minutes, and both are met. On
-a machine of 2 cores the same CPU time needs at least 65 minutes, within the 120-minute cut-off but over half
-of it, and that stands in `signoff/pending`. The commit before the pattern set moved into one run a corner,
+The last `.ci/run` on a clean clone, at commit 210cef7, took 19.6 minutes on 8 cores and 130.5 CPU-minutes,
+user and system time from `/usr/bin/time`, with `signoff/array.toml` and `signoff/dac.toml` run beside
+`signoff/dulmac.toml` and the extracted array and DAC in every whole-column bench. It exited non-zero on the
+fault build named above. CI aims at 30 minutes and 200 CPU-minutes, and both are met. On a machine of 2
+cores the same CPU time needs at least 65 minutes, within the 120-minute cut-off but over half of it, and
+that stands in `signoff/pending`. The run before, at commit 7522313 with the DAC as a schematic, took 19.4
+minutes and 130.5 CPU-minutes, and the per-bench table below comes from it. The commit before the pattern set moved into one run a corner,
 e8ebec3, took 24.6 minutes and 165 CPU-minutes in a clean-clone run on an idle 8-core machine, and its
 figures, made at 3a6647e on the machine of the run above, took 38.9 minutes and 262.0 CPU-minutes. The table
-gives each bench's runs in the last CI run, timed from each run's deck to its last output.
+gives each bench's runs in the run at 7522313, timed from each run's deck to its last output.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
@@ -292,8 +329,8 @@ half unit rises and the 64 group falls in the same cycle, so the line moves by N
 comparison sees at least half a count. Each later trial lowers one group, and a decision of LINE above REF
 keeps it low. During storage the line switches close the preamplifier in unity feedback onto LINE and REF,
 so the line's reset level is the preamplifier's output common mode and its offset is held on the two
-capacitors. REF's capacitor, 214 units and a wiring estimate, holds about 6 % more than the line, since the
-preamplifier input loads both. 140 of its units sit on VDD and the rest on VSS, the share that the line's
+capacitors. REF's capacitor, 208 drawn units, holds 7.6 % more than the line at tt (2,175 fF against 2,021 fF
+in a `model` run at tt), since the preamplifier input loads both. 136 of its units sit on VDD and the rest on VSS, the share that the line's
 plates at VDD hold near balance, so that a step of the analog supply after storage moves REF as far as the
 line.
 
@@ -352,12 +389,12 @@ simulation is in `doc/design_failures.rst`.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a file: `bitcell`, `array` (the LVS schematic), `row_driver`, `write_driver`, `line_switch`, `dac`, `comparator`, `column` |
-| `layout/` | `array.py`, the gdstk script of the drawn array, and `plot.py`, its pictures |
+| `layout/` | `array.py` and `dac.py`, the gdstk scripts of the drawn array and DAC, and `plot.py`, their pictures |
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim wrapper |
 | `model/` | the Python model of one conversion, and the block runs that set its parameters |
 | `flow/` | the OpenROAD flow's configuration, constraints and script, and the `flow` bench |
 | `benches/` | ngspice decks, their stimulus generator, the measurement scripts that the decks' post steps run, the command benches of the model and the agreement, and the sequencer's SystemVerilog benches |
-| `signoff/` | `dulmac.toml`, `array.toml`, the locked limits files and the pending list |
+| `signoff/` | `dulmac.toml`, `array.toml`, `dac.toml`, the locked limits files and the pending list |
 | `benches/sweeps.toml`, `benches/crossed.toml` | configurations of the sweeps outside CI, which include `signoff/dulmac.toml` |
 | `tests/` | pytest tests of the measurement and stimulus code, and `faults/`, the planted faults |
 | `doc/` | the datasheet, the design review table, the design failure notes, the crossed corners, the sweeps and the plots with their script |

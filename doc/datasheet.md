@@ -11,7 +11,7 @@ decision depends on the sign of a charge, so the line's capacitance sets the ste
  X[63:0] ──► row drivers ──IN/INB──► 64 bit cells ──Cu each──┐
  WSEL, WE, D ─► word-line and bit-line drivers ─► WL, BL, BLB │
                                                              LINE ──► preamp ─► StrongARM ─► SR latch ─► CMP
-                            DAC 64,32,16,8,4,2,1 Cu ─────────┤   ▲  (REF, 214 Cu, on its other input)
+                            DAC 64,32,16,8,4,2,1 Cu ─────────┤   ▲  (REF, 208 Cu, on its other input)
                             half unit 0.5 Cu ────────────────┘   └── storage gates (line switches)
  CLK, RST_N ──► sequencer (SystemVerilog) ──► STORE, EN, DAC[6:0], HALF, STROBE_EN, WIN; CODE[6:0], VALID
 ```
@@ -166,8 +166,16 @@ scaled by the kit's older model file. Both come from the `model` run of `make pl
 
 `layout/array.py` draws the 64 bit cells and two end dummies with gdstk, at a 3.5 µm row pitch, and
 `signoff/array.toml` judges the drawing: DRC in KLayout's and Magic's decks, LVS and capacitance-only
-extraction. The DAC, the comparator, the line switches, the row drivers and the write driver are not drawn,
-so the whole-column figures are the extracted array among schematics.
+extraction.
+
+![the drawn DAC](dac.png)
+
+`layout/dac.py` draws the DAC and REF's 208 units from the array's unit, with its metal 4 strap, in 21
+columns of 16 inside a ring of dummies, 113.7 µm by 84.8 µm. `signoff/dac.toml` judges it the same way and
+runs `dac_ratio`, which reads 0.024 count at ss_cold against 0.1 in the clean-clone CI run at commit
+210cef7. LINE couples 0.344 fF a unit to the 64 group's plate outside the MIMs, against 0.341 fF in a drawn
+cell. The comparator, the line switches, the row drivers and the write driver are not drawn, so the
+whole-column figures are the extracted array and DAC among schematics.
 
 ## Departures and sensitivities
 
@@ -180,10 +188,10 @@ The sign-off model library gives cap_mim_m3_1 a mismatch of 0.47 %·µm over the
 the kit's older model file 2.8 %·µm. Every simulation uses the sign-off library. Under the older figure the
 model's yield at ss_cold is 98.9 % in the same `model` run, under the 99 % that the specification asks for (design review R10).
 
-140 of REF's 214 units sit on VDD and the rest on VSS, the same share of REF as the line's plates at VDD
+136 of REF's 208 units sit on VDD and the rest on VSS, the same share of REF as the line's plates at VDD
 hold of the line near balance, so that an analog supply step after storage moves LINE and REF together
 (design review R17). In the clean-clone CI run the `supply_sensitivity` bench reads the shift of LINE - REF
-half a count from balance for a 30 mV step as 0.00037 to 0.00068 count per mV over the six corners, and the
+half a count from balance for a 30 mV step as 0.00070 to 0.00101 count per mV over the six corners, and the
 `supply_step` bench converts 47, 32, 23 and 40 on the whole column at ss_cold with a 30 mV step up and then
 down just before each count's half-count trial, and reads every code. With REF on VSS in full, `signoff sim`
 runs of the same benches read 0.079 count per mV and four wrong codes at ss_cold. All have the array
