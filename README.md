@@ -65,11 +65,13 @@ the analog supply, which feeds the analog blocks, the row drivers and the column
 (EN, the DAC plate inverters, HALF, the storage gates, the strobe enable and CMP). The sequencer's logic and
 the write path (the write enable gate, the data buffer and the write driver) are left out.
 
-In that run the planted faults `fault_model` (the half unit drawn at a full unit's size in the schematic and
+In that run the planted fault `fault_model` (the half unit drawn at a full unit's size in the schematic and
 the layout) was caught by `model_yield`, which read 34 %, `fault_logic` (CODE loaded on the edge that
 registers bit 0) by `sequencer_bench`, and `fault_synchroniser` (the reset synchroniser removed) by
-`reset_synchroniser`. `fault_dac_group` failed to build, as said above, and `fault_dac_layout` (one 64-group
-unit tied to the 32 group's plate) was caught by LVS of `signoff/dac.toml`. The design review's own rows are judged in the same run.
+`reset_synchroniser`. `fault_dac_group` failed to build, as said above. With the patch mended, `signoff run
+signoff/dulmac.toml --only faults` plants it again, and `dac_weight_error` reads 0.998 to 1.028 count in all
+20 samples. In the CI run `fault_dac_layout` (one 64-group unit tied to the 32 group's plate) was caught by
+LVS of `signoff/dac.toml`. The design review's own rows are judged in the same run.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
