@@ -1,4 +1,5 @@
 import shutil
+import sys
 import subprocess
 from pathlib import Path
 
@@ -133,3 +134,14 @@ def test_no_synchroniser_patch_takes_the_reset_straight_from_rst_n(tmp_path):
     assert "reset_sync" in before and "reset_sync" not in after
     assert "assign reset_n = RST_N;" in after
     assert "phase     <= reset_n ? phase_next : 4'd0;" in after
+
+
+@pytest.mark.parametrize("patch", ["dac_group.patch", "half_unit.patch", "dac_unit_plate.patch"])
+def test_patched_dac_script_still_draws(tmp_path, patch):
+    # A fault whose build fails is no catch, so each patched copy of the script must still write its GDS.
+    folder = copy_of(tmp_path, "cells/dac.spice", "layout/dac.py", "layout/array.py")
+    result = apply(folder, FAULTS / patch)
+    assert result.returncode == 0, result.stdout + result.stderr
+    drawn = subprocess.run([sys.executable, "layout/dac.py"], cwd=folder, capture_output=True, text=True)
+    assert drawn.returncode == 0, drawn.stderr
+    assert (folder / "build" / "gds" / "dac.gds").stat().st_size > 0
