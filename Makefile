@@ -28,6 +28,7 @@ build/gds/dac.gds: layout/dac.py layout/array.py
 pictures: gds
 	$(KLAYOUT_PYTHON) layout/plot.py
 
+# benches/rows/, committed
 stimulus:
 	$(PYTHON) -m benches.make_stimulus
 

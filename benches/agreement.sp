@@ -11,7 +11,7 @@ shared line of the pattern set on the whole column
 .include ../cells/array.spice
 .include ../cells/bitcell.spice
 .include ../cells/column.spice
-.include agreement_rows.inc
+.include rows/agreement_rows.inc
 
 * supplies
 vanalog vdd_analog 0 {vdd}

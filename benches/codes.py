@@ -190,10 +190,14 @@ def expected_codes(bench, folder, root):
     if bench == "pattern_set":
         return pattern_set_counts()
     if bench == "random":
-        path = root / "benches" / "random_expected.txt"
+        path = root / "benches" / "rows" / "random_expected.txt"
         if not path.is_file():
             raise MeasureError(f"{path} is missing")
-        return [int(word) for word in path.read_text().split()]
+        lines = [line for line in path.read_text().split("\n") if not line.startswith("*")]
+        try:
+            return [int(word) for line in lines for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path} holds a code that is not a whole number") from None
     if bench == "write_hold":
         return [0, 32]
     if bench == "hard_counts":

@@ -2,7 +2,7 @@ thirteen consecutive counts from first converted back to back on the whole colum
 .option num_threads=1
 
 .include column_bench.inc
-.include every_count_rows.inc
+.include rows/every_count_rows.inc
 
 * every weight written to 1, then one conversion for each count
 vwe we_source 0 pwl(0 {vdd} {t0+9.25*period} {vdd} {t0+9.25*period+edge} 0)

@@ -2,7 +2,7 @@ hard counts converted back to back on the whole column
 .option num_threads=1
 
 .include column_bench.inc
-.include hard_rows.inc
+.include rows/hard_rows.inc
 
 * every weight written to 1, then one conversion for each hard count
 vwe we_source 0 pwl(0 {vdd} {t0+9.25*period} {vdd} {t0+9.25*period+edge} 0)

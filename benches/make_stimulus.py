@@ -15,7 +15,8 @@ FIRST_PHASE_ZERO = 13
 # periods after t0 at which the first write selects its rows. The grant comes at the third edge after reset is
 # released, since the synchroniser takes the first two, and every row is cleared from then until this time.
 FIRST_WRITE = 6.25
-HERE = Path(__file__).resolve().parent
+# the rows of the whole-column decks and the random bench's expected codes, all committed
+FOLDER = Path(__file__).resolve().parent / "rows"
 # analog supply steps of the supply_step bench
 SUPPLY_STEP_MV = 30
 SUPPLY_EDGE_NS = 1
@@ -314,16 +315,30 @@ def hold_rows():
     return "\n".join(lines) + "\n"
 
 
-def main():
-    (HERE / "pattern_set_rows.inc").write_text(pattern_set_rows())
-    (HERE / "random_rows.inc").write_text(random_rows())
-    (HERE / "hold_rows.inc").write_text(hold_rows())
-    (HERE / "hard_rows.inc").write_text(hard_rows())
-    (HERE / "every_count_rows.inc").write_text(every_count_rows())
-    (HERE / "supply_step_rows.inc").write_text(supply_step_rows())
-    (HERE / "agreement_rows.inc").write_text(agreement_rows())
+def random_expected():
+    """The note, then the random bench's expected codes in the order of its conversions."""
     _, _, counts = random_set()
-    (HERE / "random_expected.txt").write_text(" ".join(map(str, counts)) + "\n")
+    return f"{NOTE}\n" + " ".join(map(str, counts)) + "\n"
+
+
+def files():
+    """Each file that the script writes into FOLDER, by name."""
+    return {
+        "pattern_set_rows.inc": pattern_set_rows(),
+        "random_rows.inc": random_rows(),
+        "hold_rows.inc": hold_rows(),
+        "hard_rows.inc": hard_rows(),
+        "every_count_rows.inc": every_count_rows(),
+        "supply_step_rows.inc": supply_step_rows(),
+        "agreement_rows.inc": agreement_rows(),
+        "random_expected.txt": random_expected(),
+    }
+
+
+def main():
+    FOLDER.mkdir(exist_ok=True)
+    for name, text in files().items():
+        (FOLDER / name).write_text(text)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ pattern set converted back to back on the whole column
 .option num_threads=1
 
 .include column_bench.inc
-.include pattern_set_rows.inc
+.include rows/pattern_set_rows.inc
 
 .save v(clk) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 * two zero-weight rows, at both ends of the column, for the bottom plates of patterns 1, 2 and 6

@@ -3,7 +3,7 @@ random inputs and weights on the whole column
 .param clock_mhz=160
 
 .include column_bench.inc
-.include random_rows.inc
+.include rows/random_rows.inc
 
 * one write of the random weights, then four conversions
 vwe we_source 0 pwl(0 {vdd} {t0+9.25*period} {vdd} {t0+9.25*period+edge} 0)

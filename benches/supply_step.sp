@@ -2,7 +2,7 @@ analog supply steps after storage on the whole column, converted back to back
 .option num_threads=1
 
 .include column_bench.inc
-.include supply_step_rows.inc
+.include rows/supply_step_rows.inc
 
 * every weight written to 1, then one conversion for each count of the supply steps
 vwe we_source 0 pwl(0 {vdd} {t0+9.25*period} {vdd} {t0+9.25*period+edge} 0)

@@ -3,7 +3,7 @@ write requested during a conversion
 .param clock_mhz=160
 
 .include column_bench.inc
-.include hold_rows.inc
+.include rows/hold_rows.inc
 
 * zeros written to every row, then rows 0 to 31 driven
 * WE rises between the bit 5 and bit 4 decisions with rows 0 to 31 selected and D high, and is held

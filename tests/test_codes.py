@@ -165,6 +165,24 @@ def test_every_count_without_a_valid_first_fails(tmp_path, text):
         codes.expected_codes("every_count", tmp_path, tmp_path)
 
 
+def test_random_expected_from_the_rows_folder(tmp_path):
+    rows = tmp_path / "benches" / "rows"
+    rows.mkdir(parents=True)
+    (rows / "random_expected.txt").write_text(make_stimulus.random_expected())
+    _, _, counts = make_stimulus.random_set()
+    assert codes.expected_codes("random", tmp_path, tmp_path) == counts
+
+
+def test_random_without_its_expected_codes_fails(tmp_path):
+    with pytest.raises(codes.MeasureError, match="missing"):
+        codes.expected_codes("random", tmp_path, tmp_path)
+    rows = tmp_path / "benches" / "rows"
+    rows.mkdir(parents=True)
+    (rows / "random_expected.txt").write_text("17 13 x 19\n")
+    with pytest.raises(codes.MeasureError, match="whole number"):
+        codes.expected_codes("random", tmp_path, tmp_path)
+
+
 def test_hard_counts_expected_in_order(tmp_path):
     assert codes.expected_codes("hard_counts", tmp_path, tmp_path)[:2] == [32, 16]
 

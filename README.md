@@ -396,6 +396,7 @@ simulation is in `doc/design_failures.rst`.
 | `model/` | the Python model of one conversion, and the block runs that set its parameters |
 | `flow/` | the OpenROAD flow's configuration, constraints and script, and the `flow` bench |
 | `benches/` | ngspice decks, their stimulus generator, the measurement scripts that the decks' post steps run, the command benches of the model and the agreement, and the sequencer's SystemVerilog benches |
+| `benches/rows/` | the row stimulus of the whole-column decks and the expected codes of `random`, written by `benches/make_stimulus.py` (`make stimulus`) and committed |
 | `signoff/` | `dulmac.toml`, `array.toml`, `dac.toml`, the locked limits files and the pending list |
 | `benches/sweeps.toml`, `benches/crossed.toml` | configurations of the sweeps outside CI, which include `signoff/dulmac.toml` |
 | `tests/` | pytest tests of the measurement and stimulus code, and `faults/`, the planted faults |
