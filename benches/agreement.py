@@ -1,11 +1,11 @@
 import math
 import sys
 
-from benches.codes import MeasureError
 from benches.make_stimulus import PATTERNS, ROWS, pattern_counts
 from model import column
 from model.blocks import BENCHES, BlockError, Corner, assemble, need, simulate
 from model.runs import Runs, together
+from model.table import MeasureError
 
 
 def pattern_rows(pattern):

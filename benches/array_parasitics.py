@@ -3,8 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-from benches.codes import MeasureError
 from model.netlist import NetlistError, capacitors, cards
+from model.table import MeasureError
 
 LINE = "line"
 # switching nets of a row, by their port names in the extracted netlist

@@ -3,10 +3,10 @@ import re
 import sys
 from pathlib import Path
 
-from benches.codes import MeasureError
 from model import column
 from model.blocks import BlockError, Corner
 from model.runs import Runs, spread, together
+from model.table import MeasureError
 
 DIES = 1000
 SEED = 1

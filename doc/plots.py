@@ -11,11 +11,12 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.codes import MeasureError, read_table, rising_edges, search_windows  # noqa: E402
+from benches.codes import search_windows  # noqa: E402
 from benches.make_stimulus import PATTERN_SET_ORDER, VALID_PHASE, pattern_counts, trial_phase, trial_residues  # noqa: E402
 from benches.model import DIES, OLDER_MIM, SEED, SIGNOFF_MIM, kit_coefficient  # noqa: E402
 from model import column  # noqa: E402
 from model.blocks import figures  # noqa: E402
+from model.table import MeasureError, read_table, rising_edges  # noqa: E402
 
 DOC = ROOT / "doc"
 SIZE = (6.4, 3.6)

@@ -5,11 +5,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import dac_weights as weights_bench
-from benches.codes import MeasureError, read_table
+from model import weights as weight_fit
 from model.blocks import BENCHES, BlockError, assemble, figures, need, simulate, with_mismatch
 from model.column import GROUPS
 from model.netlist import NetlistError, between, capacitors, subcircuit
+from model.table import MeasureError, read_table
 
 LEVEL = re.compile(r"^level (\S+) mv = (\S+) ff, follow (\S+)$", re.M)
 UNIT = re.compile(r"^unit (\w+) (\d) (\d+) = (\S+)$", re.M)
@@ -112,7 +112,7 @@ class Runs:
         """DAC groups 64 to 1 and the half unit in cell units, and the line's step for one cell unit in mV."""
         folder, _ = self.run("dac_weights", "dac_weights.sp")
         try:
-            measured, unit_volts = weights_bench.weights(read_table(folder / "dac_weights.txt"), self.corner.vdd)
+            measured, unit_volts = weight_fit.weights(read_table(folder / "dac_weights.txt"), self.corner.vdd)
         except MeasureError as error:
             raise BlockError(f"dac_weights: {error}") from None
         return tuple(measured[size] for size in GROUPS), measured[0.5], 1e3 * unit_volts

@@ -4,7 +4,7 @@ import pytest
 
 from benches.array_parasitics import line_figures, read_netlist
 from model.netlist import value
-from benches.codes import MeasureError
+from model.table import MeasureError
 
 CASE = Path(__file__).parent / "cases" / "array_parasitics.spice"
 

@@ -1,3 +1,4 @@
+import ast
 import json
 import math
 import os
@@ -550,3 +551,15 @@ def test_model_bench_outside_signoff_fails_with_a_message():
                             cwd=Path(__file__).resolve().parent.parent, env=environment)
     assert result.returncode != 0
     assert result.stderr.startswith("model: ") and "yield_pct" not in result.stdout
+
+
+def test_model_imports_nothing_from_the_benches():
+    for path in sorted((Path(__file__).resolve().parent.parent / "model").glob("*.py")):
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                names = [node.module or ""]
+            else:
+                continue
+            assert not [name for name in names if name.split(".")[0] == "benches"], f"{path.name} imports {names}"

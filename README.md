@@ -393,7 +393,7 @@ simulation is in `doc/design_failures.rst`.
 | `cells/` | one SPICE subcircuit a file: `bitcell`, `array` (the LVS schematic), `row_driver`, `write_driver`, `line_switch`, `dac`, `comparator`, `column` |
 | `layout/` | `array.py` and `dac.py`, the gdstk scripts of the drawn array and DAC, and `plot.py`, their pictures |
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim wrapper |
-| `model/` | the Python model of one conversion, and the block runs that set its parameters |
+| `model/` | the Python model of one conversion, the block runs that set its parameters, the fit of the DAC's group weights and the reader of ngspice's wrdata tables |
 | `flow/` | the OpenROAD flow's configuration, constraints and script, and the `flow` bench |
 | `benches/` | ngspice decks, their stimulus generator, the measurement scripts that the decks' post steps run, the command benches of the model and the agreement, and the sequencer's SystemVerilog benches |
 | `benches/rows/` | the row stimulus of the whole-column decks and the expected codes of `random`, written by `benches/make_stimulus.py` (`make stimulus`) and committed |
