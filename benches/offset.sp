@@ -2,6 +2,8 @@ comparator offset after storage, found by a successive-approximation input searc
 .option num_threads=1
 
 .param period=6.25n
+* line and reference load in DAC units
+.param load_units=216
 .param store_end={4*period}
 * The stored difference is read one period after STORE falls, which is 0.1 ns after store_end, and decisions
 * are enabled two cycles after it as in the column, so that the storage gates' injection and feedthrough count
@@ -47,25 +49,27 @@ xcomparator line ref outp outn clock enable cmp vdd vss comparator
 xswitch store storeb line ref outn outp vdd vss line_switch
 xbuffer cmp vss vss vdd vdd cmpbuffered sky130_fd_sc_hd__buf_2
 
-* line load, 216 units
-xline1 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xline2 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xline3 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xline4 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xline5 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xline6 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xline7 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xline8 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* line load
+* Eight capacitors of 27 units each make today's 216 units. A longer column sets load_units, and the
+* capacitors grow in length.
+xline1 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xline2 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xline3 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xline4 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xline5 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xline6 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xline7 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xline8 line vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
 
 * reference load, equal to the line
-xref1 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xref2 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xref3 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xref4 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xref5 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xref6 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xref7 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xref8 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xref1 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xref2 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xref3 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xref4 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xref5 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xref6 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xref7 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
+xref8 ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l={11*load_units/216}
 
 * search level in source steps
 * A 1 pF store integrates a current that flows only in a 100 ps window after each CLK rise from the third
@@ -86,12 +90,14 @@ vclear clear 0 pwl(0 0 {stair_start} 0 {stair_start + 100p} -200 {stair_start + 
 + {stair_start + period + 100p} 0)
 bstair stairsource 0 v = {vdd/2} + {stair_step} * (v(level) + v(clear))
 rstair stairsource stair 500
-xcoupleline line stair sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* The coupling grows with the load, so that a line step stays near 90 uV and above the line's move with
+* the decision before.
+xcoupleline line stair sky130_fd_pr__cap_mim_m3_1 w=4 l={4*load_units/216}
 
 * equal coupling on the reference, held still
 vhold holdsource 0 {vdd/2}
 rhold holdsource hold 500
-xcoupleref ref hold sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcoupleref ref hold sky130_fd_pr__cap_mim_m3_1 w=4 l={4*load_units/216}
 
 .control
 save line ref cmp
