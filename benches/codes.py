@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.make_stimulus import (CYCLES_PER_CONVERSION, EVERY_COUNT_CHUNK, PATTERN_SET_ORDER, ROWS, SUPPLY_EDGE_NS,
-                                   SUPPLY_STEP_MV, SUPPLY_STEPS, VALID_PHASE, hard_counts, pattern_set_counts,
-                                   supply_step_periods)
+from benches.make_stimulus import (CYCLES_PER_CONVERSION, EVERY_COUNT_CHUNK, GROUPS, PATTERN_SET_ORDER, ROWS,
+                                   SUPPLY_EDGE_NS, SUPPLY_STEP_MV, SUPPLY_STEPS, VALID_PHASE, hard_counts,
+                                   pattern_set_counts, supply_step_periods, trial_phase)
 
 VALID_TO_START_CYCLES = 14
 # the search, from the CLK rise that drives the rows (phase 5) to the one that registers bit 0 (phase 13)
@@ -18,6 +18,13 @@ BOTTOM_PLATES = ("v(xcolumn.xarray.xcell1_bot)", "v(xcolumn.xarray.xcell62_bot)"
 CODE_BITS = 7
 # a step of the analog supply is read within this of its plan, and so is the sum of all its moves
 SUPPLY_TOLERANCE_MV = 1
+# bit 6 is decided in phase 6, and each later bit a cycle after it
+DECISION_PHASE = 6
+# a trial has settled once LINE stays within this of its level when the preamplifier is released
+SETTLE_BAND_COUNTS = 0.1
+# LINE off the line of its decided trials by more than this voids the margins, which rest on that line
+FIT_TOLERANCE_COUNTS = 0.5
+TRIAL_NETS = ("v(clk)", "v(xcolumn.line)", "v(xcolumn.outp)", "v(xcolumn.outn)", "v(xcolumn.xcomparator.strobe)")
 
 
 class MeasureError(Exception):
@@ -171,6 +178,118 @@ def pattern_set_plates(table, vdd, valid_rises):
     return plate_extremes(table, chosen)
 
 
+def decided_residues(count, code):
+    """Line residue in counts at each trial, bits 6 to 0, with the half count added, for the rows of count and the
+    decisions that code holds. For the right code they are make_stimulus.trial_residues(count)."""
+    residues, kept = [], 0
+    for bit in range(GROUPS - 1, -1, -1):
+        residues.append(count + 0.5 - kept - 2 ** bit)
+        kept += code & 2 ** bit
+    return residues
+
+
+def decision_cycles(trials, vdd, valid_rises):
+    """For each conversion, the CLK rise, CLK fall and next CLK rise of each decision cycle, bits 6 to 0, counted
+    back from the CLK rise that raised its VALID."""
+    missing = [name for name in TRIAL_NETS if name not in trials]
+    if missing:
+        raise MeasureError("the run recorded no " + " ".join(missing))
+    time, clock = trials["time"], trials["v(clk)"]
+    rises = rising_edges(time, clock, vdd / 2)
+    falls = rising_edges(time, -clock, -vdd / 2)
+    conversions = []
+    for valid in valid_rises:
+        edge = int(np.searchsorted(rises, valid)) - 1
+        first = edge - VALID_PHASE + DECISION_PHASE
+        if first < 0 or first + GROUPS >= len(rises):
+            raise MeasureError(f"VALID at {valid * 1e9:.2f} ns has no whole search in the recorded clock")
+        cycles = []
+        for rise, following in zip(rises[first:first + GROUPS], rises[first + 1:first + GROUPS + 1]):
+            fall = falls[(falls > rise) & (falls < following)]
+            if len(fall) != 1:
+                raise MeasureError(f"CLK falls {len(fall)} times in the cycle from {rise * 1e9:.2f} ns")
+            cycles.append((rise, fall[0], following))
+        conversions.append(cycles)
+    return conversions
+
+
+def line_step(trials, cycles, residues):
+    """A count in V, fitted to LINE at the CLK fall of each decision cycle against the residue that the cycle
+    decides, with each conversion's own stored level."""
+    time, line = trials["time"], trials["v(xcolumn.line)"]
+    levels = [np.interp([fall for _, fall, _ in conversion], time, line) for conversion in cycles]
+    centred = [(np.array(residue) - np.mean(residue), level - np.mean(level)) for residue, level in zip(residues, levels)]
+    spread = sum(float(np.sum(residue ** 2)) for residue, _ in centred)
+    step = sum(float(np.sum(residue * level)) for residue, level in centred) / spread
+    if not np.isfinite(step) or step <= 0:
+        raise MeasureError(f"LINE moves {step * 1000:.3f} mV a count with the trials")
+    worst = max(float(np.max(np.abs(level - step * residue))) for residue, level in centred) / step
+    if worst > FIT_TOLERANCE_COUNTS:
+        raise MeasureError(f"LINE lies {worst:.2f} counts off its decided trials")
+    return step
+
+
+def line_settle(trials, cycles, step):
+    """Latest time after the CLK rise that applies a trial at which LINE comes within SETTLE_BAND_COUNTS of its
+    level at the CLK fall, in s.
+
+    The CLK fall releases the preamplifier from its equaliser, and LINE is judged up to it. After it the
+    preamplifier outputs and the latch kick LINE by up to a quarter of a count through the input pair, which
+    is the comparator's load and not the trial's settling. The bit 6 trial is applied in phase 5, a cycle
+    before its decision, so only the trials that a CLK rise applies in their own decision cycle are timed."""
+    time, line = trials["time"], trials["v(xcolumn.line)"]
+    band = SETTLE_BAND_COUNTS * step
+    latest = []
+    for conversion in cycles:
+        for trial, (rise, fall, _) in enumerate(conversion):
+            if trial_phase(trial) != DECISION_PHASE + trial:
+                continue
+            inside = (time > rise) & (time < fall)
+            grid = np.concatenate(([rise], time[inside], [fall]))
+            outside = np.abs(np.interp(grid, time, line) - np.interp(fall, time, line)) - band
+            # every trial moves LINE by at least a count, so a line already settled at the rise is not the column's
+            if outside[0] <= 0:
+                raise MeasureError(f"LINE does not move in the trial applied at {rise * 1e9:.2f} ns")
+            last = int(np.nonzero(outside > 0)[0][-1])
+            share = outside[last] / (outside[last] - outside[last + 1])
+            latest.append(grid[last] + share * (grid[last + 1] - grid[last]) - rise)
+    if not latest:
+        raise MeasureError("no trial is applied in its own decision cycle")
+    return max(latest)
+
+
+def strobe_difference(trials, vdd, cycles, residues):
+    """Smallest OUTP - OUTN in mV, taken with the sign of the residue, at the latch strobe of each trial that
+    leaves half a count; a difference of the wrong sign reads negative."""
+    time = trials["time"]
+    difference = trials["v(xcolumn.outp)"] - trials["v(xcolumn.outn)"]
+    # The difference is read as STROBE rises through VDD/2. It is largest there, and the latch's kickback
+    # lowers it by 3 to 4 mV in the next 50 ps at ss_cold and 176 MHz.
+    strobes = rising_edges(time, trials["v(xcolumn.xcomparator.strobe)"], vdd / 2)
+    found = []
+    for conversion, residue in zip(cycles, residues):
+        for (rise, _, following), level in zip(conversion, residue):
+            if abs(level) != 0.5:
+                continue
+            within = strobes[(strobes > rise) & (strobes < following)]
+            if len(within) != 1:
+                raise MeasureError(f"STROBE rises {len(within)} times in the cycle from {rise * 1e9:.2f} ns")
+            found.append(np.sign(level) * float(np.interp(within[0], time, difference)))
+    if not found:
+        raise MeasureError("no trial leaves half a count")
+    return 1000 * min(found)
+
+
+def trial_margins(trials, vdd, valid_rises, counts, codes):
+    """Line settling in s, strobe difference in mV and the count in V, over the conversions of counts read as codes."""
+    if not len(counts) == len(codes) == len(valid_rises):
+        raise MeasureError(f"{len(codes)} codes and {len(valid_rises)} VALID pulses read, not {len(counts)}")
+    residues = [decided_residues(count, code) for count, code in zip(counts, codes)]
+    cycles = decision_cycles(trials, vdd, valid_rises)
+    step = line_step(trials, cycles, residues)
+    return line_settle(trials, cycles, step), strobe_difference(trials, vdd, cycles, residues), step
+
+
 def whole_parameter(deck, name, stop):
     """The whole number that signoff set last for name in the run's deck, from 0 to stop - 1; the last .param wins."""
     found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$", Path(deck).read_text())
@@ -233,6 +352,11 @@ def main(argv):
         window = conversion_window(table, vdd, rises)
         print(f"energy_pj = {conversion_energy(table, vdd, window, len(rises)) * 1e12:.4f}")
         print(f"store_pulses = {falling_edges_within(table, 'v(store_l)', vdd, window)}")
+    if bench == "hard_counts":
+        settle, difference, step = trial_margins(read_table(folder / "trials.txt"), vdd, rises, expected, codes)
+        print(f"line step read: {step * 1000:.3f} mV a count")
+        print(f"line_settle_ns = {settle * 1e9:.3f}")
+        print(f"strobe_difference_mv = {difference:.2f}")
 
 
 if __name__ == "__main__":

@@ -114,6 +114,12 @@ counts at ss_cold and 176 MHz, whatever the trial before (`signoff sim` of `hard
 176 MHz with the line and preamplifier outputs saved). That run had an earlier strobe path, whose strobe
 came 0.25 ns sooner at ss_cold than now.
 
+Every `hard_counts` run prints both figures, as `line_settle_ns` and `strobe_difference_mv`, reported by the
+rows `line_settle` and `strobe_difference` at ss_cold and 176 MHz. LINE is judged against its level at the
+CLK fall and only up to it, because the released preamplifier and the latch then kick it by up to a quarter
+of a count. The bit 6 trial is left out, since it is applied a cycle before its decision. The difference is
+read as the strobe rises through VDD/2, with the sign of the residue, so a wrong decision reads negative.
+
 ### Half-count margin
 
 The `model` bench prints each term of the half-count margin in counts of LINE - REF at ss_cold, each from
