@@ -32,8 +32,11 @@ stimulus:
 	$(PYTHON) -m benches.make_stimulus
 
 # the column converting the pattern set back to back at tt, with the codes read
+# The codes are printed from the post's log even when the run fails, since a wrong code is what they show.
 patterns: rtl gds
-	$(SIGNOFF) sim signoff/dulmac.toml pattern_set --corner tt --at clock_mhz=160 --samples 0
+	status=0; $(SIGNOFF) sim signoff/dulmac.toml pattern_set --corner tt --at clock_mhz=160 --samples 0 \
+		--out build/patterns || status=1; \
+	grep -h "^codes read: " build/patterns/spec/pattern_set/*/post.log || status=1; exit $$status
 
 # the sequencer's self-checking bench and reset test in Icarus, with each failure on stderr
 sequencer-bench:
