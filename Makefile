@@ -8,7 +8,8 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL = rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: rtl gds pictures plots stimulus patterns sequencer-bench flow pytest signoff test every-count mismatch-sweep crossed
+.PHONY: rtl gds pictures plots stimulus patterns sequencer-bench flow pytest signoff test every-count mismatch-sweep \
+	clock-margin crossed
 
 rtl: build/rtl/sequencer.vvp
 
@@ -63,6 +64,14 @@ every-count: rtl gds
 
 mismatch-sweep: rtl gds
 	$(SIGNOFF) sim benches/sweeps.toml pattern_set_samples --corner ss_cold -j $(JOBS) --out build/sweeps/mismatch
+
+# the hard counts at ss_cold with 200, 220 and 240 MHz clocks, one run a clock, with the codes read of each
+clock-margin: rtl gds
+	status=0; $(SIGNOFF) sim signoff/dulmac.toml hard_counts --corner ss_cold --at clock_mhz=200,220,240 --samples 0 \
+		-j 3 --out build/sweeps/clock_margin || status=1; \
+	for run in build/sweeps/clock_margin/spec/hard_counts/*/; do \
+		printf '%s: ' "$$(basename $$run)"; grep -h "^codes read: " $$run/post.log || status=1; \
+	done; exit $$status
 
 # block benches at the crossings of benches/crossed.toml, outside CI, two runs at a time
 CROSSINGS = ss_fast_supply_hot,ff_slow_supply_cold,ff_slow_supply_hot,sf_fast_supply_cold,fs_slow_supply_hot,ss_passives_low,ff_passives_high

@@ -1,7 +1,7 @@
 Sweeps
 ======
 
-Two sweeps are longer than CI can hold. Both run as make targets on the whole column with the extracted
+Three sweeps are longer than CI can hold. All run as make targets on the whole column with the extracted
 netlists of the drawn blocks, and their results are recorded here, failures too.
 
 Every count
@@ -61,3 +61,15 @@ as a schematic with estimated strap and wire loads. They were not rerun with the
 patterns read every code right in the earlier sweeps, which converted one pattern a run after the count of
 27: at commit 77bdfab with 140 of REF's units on VDD and the controls at 1.295 ns, on the extracted array before the
 reset synchroniser with ``cmp_setup_ns`` at 0.15 ns, and on the schematics with estimated wire loads.
+
+Clock margin
+------------
+
+``make clock-margin`` converts the hard counts back to back on the whole column at ss_cold with 200, 220
+and 240 MHz clocks, one run a clock and up to three side by side, into ``build/sweeps/clock_margin``
+(``hard_counts`` in ``signoff/dulmac.toml``). It prints the codes read at each clock beside the expected
+ones, and each run's log holds ``line_settle_ns`` and ``strobe_difference_mv`` as at 176 MHz. A run whose
+LINE lies more than half a count off its decided trials at the CLK falls prints its codes and then fails,
+since neither margin can be read from it.
+
+The sweep has not been run.

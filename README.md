@@ -246,13 +246,14 @@ OPEN` means that every failing item stands in `signoff/pending`.
 | `make test` | runs the pytest tests, builds the sequencer and the GDS, and runs `signoff run` on every configuration in `signoff/` side by side |
 | `make every-count` | converts every count from 0 to 64 back to back at ss_cold, sf_cold and ss_cold_cap_low, in five runs of thirteen counts a corner |
 | `make mismatch-sweep` | converts the pattern set at ss_cold with ten fixed-seed mismatch samples, one run a sample |
+| `make clock-margin` | converts the hard counts at ss_cold with 200, 220 and 240 MHz clocks, printing the codes read at each clock |
 | `make crossed` | runs each block's shortest bench at the crossings of the specification's ranges |
 | `make sequencer-bench` | runs the sequencer's self-checking bench and reset test in Icarus |
 | `make flow` | runs the stock OpenROAD flow on the sequencer into `build/flow` |
 | `python3 doc/results.py build/signoff 'run'` | writes `doc/results.md` from the values of a `signoff run` of both configurations |
 | `make plots` | runs the pattern bench and the model at ss_cold and draws `doc/conversion.png`, `doc/model_codes.png` and `doc/offset.png` with matplotlib |
 
-`.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The three sweeps are
+`.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The four sweeps are
 not part of CI.
 
 The last `.ci/run` on a clean clone, at commit 210cef7, took 19.6 minutes on 8 cores and 130.5 CPU-minutes,
