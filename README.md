@@ -114,6 +114,12 @@ counts at ss_cold and 176 MHz, whatever the trial before (`signoff sim` of `hard
 176 MHz with the line and preamplifier outputs saved). That run had an earlier strobe path, whose strobe
 came 0.25 ns sooner at ss_cold than now.
 
+Every `hard_counts` run prints both figures, as `line_settle_ns` and `strobe_difference_mv`, reported by the
+rows `line_settle` and `strobe_difference` at ss_cold and 176 MHz. LINE is judged against its level at the
+CLK fall and only up to it, because the released preamplifier and the latch then kick it by up to a quarter
+of a count. The bit 6 trial is left out, since it is applied a cycle before its decision. The difference is
+read as the strobe rises through VDD/2, with the sign of the residue, so a wrong decision reads negative.
+
 ### Half-count margin
 
 The `model` bench prints each term of the half-count margin in counts of LINE - REF at ss_cold, each from
@@ -240,13 +246,14 @@ OPEN` means that every failing item stands in `signoff/pending`.
 | `make test` | runs the pytest tests, builds the sequencer and the GDS, and runs `signoff run` on every configuration in `signoff/` side by side |
 | `make every-count` | converts every count from 0 to 64 back to back at ss_cold, sf_cold and ss_cold_cap_low, in five runs of thirteen counts a corner |
 | `make mismatch-sweep` | converts the pattern set at ss_cold with ten fixed-seed mismatch samples, one run a sample |
+| `make clock-margin` | converts the hard counts at ss_cold with 200, 220 and 240 MHz clocks, printing the codes read at each clock |
 | `make crossed` | runs each block's shortest bench at the crossings of the specification's ranges |
 | `make sequencer-bench` | runs the sequencer's self-checking bench and reset test in Icarus |
 | `make flow` | runs the stock OpenROAD flow on the sequencer into `build/flow` |
 | `python3 doc/results.py build/signoff 'run'` | writes `doc/results.md` from the values of a `signoff run` of both configurations |
 | `make plots` | runs the pattern bench and the model at ss_cold and draws `doc/conversion.png`, `doc/model_codes.png` and `doc/offset.png` with matplotlib |
 
-`.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The three sweeps are
+`.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The four sweeps are
 not part of CI.
 
 The last `.ci/run` on a clean clone, at commit 210cef7, took 19.6 minutes on 8 cores and 130.5 CPU-minutes,
