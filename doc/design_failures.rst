@@ -271,3 +271,34 @@ A LINE strip over the top dummy row
 A dummy's tie runs in met4 from the via3 on its arm to its centre contact, so a LINE or REF spine run
 straight up over the top dummy row would short to it. Each spine jogs in met4 above the last live row into
 the gap on its right, where no plate track runs, and rises beside the tie.
+
+Residual offset with the 128-row load
+-------------------------------------
+
+The row ``comparator_offset_long`` holds the residual σ within 0.3 mV with LINE and REF loaded by 412 units.
+The landed comparator reads 0.54 mV at ss_cold and 0.82 mV at ff_hot (``signoff sim`` of ``offset`` with
+``load_units=412``, 30 samples, schematic). Runs with mismatch on one group of devices alone put most of it
+in the latch's input pair, whose offset the preamplifier divides by its gain at the strobe. At ff_hot that
+gain is about 6, since the strobe comes 0.46 ns after the CLK fall and the outputs have built up to about
+0.6 of their settled 8.8. The attempts, each a ``signoff sim`` of ``offset`` at the 412-unit load with 30
+samples:
+
+1. Loads of 70 squares in place of 40, latch inputs of 8 by 0.5 µm and an nmos beside the equaliser's
+   pmos read 0.42 mV at ff_hot and 0.33 mV at tt. The outputs then sit near 0.9 V at ss_cold, and the pmos
+   alone had left each decision on them, so that the first decision of the search was always low. The
+   longer loads also slowed the common mode of storage, which settles through them onto the line:
+   ``storage_common_mode`` read 0.91 mV on average at 70 squares, 0.51 mV at 65, 0.15 mV at 60 and 0.055 mV
+   at 55 (10 samples at tt).
+2. A release timer that ends the equaliser's window early at the fast corners, where the line settles long
+   before the CLK fall, with loads of 55 squares, latch inputs of 12 by 0.5 µm and cross-coupled devices of
+   3 µm, read 0.25 to 0.27 mV at all six corners and both loads. Two rows failed with it. The ``random`` run
+   at tt read 25.17 pJ against 25 pJ, 0.9 pJ of it the larger latch's internal nodes. The ``hard_counts``
+   run at ss_cold read every hard count 1 to 3 counts high, at 176 MHz and at 160 MHz alike, and at 48
+   squares two of them. With the loads back at 40 squares the same run read every count right, so the
+   fault follows the loads and not the timer or the latch. Its cause was not found.
+3. With the loads at 40 squares, the timer, and latch inputs of 8 by 0.5 µm as two fingers on a shared
+   drain, the residual read 0.40 to 0.47 mV with cross-coupled devices of 3 µm, at 25.12 pJ, and 0.45 to
+   0.54 mV with those of 2 µm, at 24.96 pJ, where the hard counts at ss_cold and 176 MHz were exact.
+
+The landed comparator is the first design, since the third attempt left 0.04 pJ of the energy limit and
+had not been run through the whole column. The row stands in ``signoff/pending`` with 0.82 mV.

@@ -102,17 +102,15 @@ Each trial must settle on the line and reach the latch within one clock period. 
 | step | time after the CLK rise | source |
 |---|---|---|
 | controls change (`sequencer_output_ns`) | 1.575 ns | 2.25 times the kit's clock-to-Q of 0.70 ns; the routed sequencer takes 1.414 ns (`flow` bench) |
-| line within 0.1 count of its final value | 2.41 ns at the latest with the controls at 1.30 ns, so about 2.69 ns now | hard counts at 176 MHz, schematic, run with the earlier budget |
+| line within 0.1 count of its level at the CLK fall | 2.77 ns at the latest (`line_settle`) | `hard_counts` at ss_cold and 176 MHz with the array and DAC extracted, `signoff sim` at commit b6a7116 |
 | preamplifier outputs released from the equaliser | 3.125 ns (2.84 ns at 176 MHz), the CLK fall | design |
 | latch strobe | CLK fall + 0.73 ns | `decision` bench, schematic |
 | CMP | strobe + 0.59 ns | `decision` bench, schematic |
 | CMP needed at the sequencer's CMP port | next CLK rise - 0.56 ns (`cmp_setup_ns`) | 0.8 times the kit's clock-to-Q; the routed CMP path needs 0.263 ns (`flow` bench) |
 | margin to the register's setup | 1.24 ns (0.96 ns at 176 MHz) | |
 
-The preamplifier output at the strobe, for half a count, was at least 23.2 mV over all trials of the hard
-counts at ss_cold and 176 MHz, whatever the trial before (`signoff sim` of `hard_counts` at ss_cold and
-176 MHz with the line and preamplifier outputs saved). That run had an earlier strobe path, whose strobe
-came 0.25 ns sooner at ss_cold than now.
+The preamplifier output at the strobe, for half a count, was at least 28.1 mV over all half-count trials of
+the hard counts in the same run (`strobe_difference`), with a count of 7.91 mV read from its line levels.
 
 Every `hard_counts` run prints both figures, as `line_settle_ns` and `strobe_difference_mv`, reported by the
 rows `line_settle` and `strobe_difference` at ss_cold and 176 MHz. LINE is judged against its level at the
