@@ -254,7 +254,7 @@ OPEN` means that every failing item stands in `signoff/pending`.
 `.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The four sweeps are
 not part of CI.
 
-The last `.ci/run` on a clean clone, at commit 210cef7, took 19.6 minutes on 8 cores and 130.5 CPU-minutes,
+The last `.ci/run` on a clean clone, at commit c5a178b, took 19.9 minutes on 8 cores and 136 CPU-minutes,
 user and system time from `/usr/bin/time`, with `signoff/array.toml` and `signoff/dac.toml` run beside
 `signoff/dulmac.toml` and the extracted array and DAC in every whole-column bench. It exited non-zero on the
 fault build named above. CI aims at 30 minutes and 200 CPU-minutes, and both are met. On a machine of 2
