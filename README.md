@@ -102,7 +102,7 @@ Each trial must settle on the line and reach the latch within one clock period. 
 | step | time after the CLK rise | source |
 |---|---|---|
 | controls change (`sequencer_output_ns`) | 1.575 ns | 2.25 times the kit's clock-to-Q of 0.70 ns; the routed sequencer takes 1.414 ns (`flow` bench) |
-| line within 0.1 count of its level at the CLK fall | 2.77 ns at the latest (`line_settle`) | `hard_counts` at ss_cold and 176 MHz with the array and DAC extracted, `signoff sim` at commit b6a7116 |
+| line within 0.1 count of its level at the CLK fall | 2.77 ns at the latest (`line_settle`) | `hard_counts` at ss_cold and 176 MHz with the array and DAC extracted, in the clean-clone CI run at c5a178b |
 | preamplifier outputs released from the equaliser | 3.125 ns (2.84 ns at 176 MHz), the CLK fall | design |
 | latch strobe | CLK fall + 0.73 ns | `decision` bench, schematic |
 | CMP | strobe + 0.59 ns | `decision` bench, schematic |
