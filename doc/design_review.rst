@@ -275,3 +275,9 @@ design and the run that covers it. A run marked as not built is listed in ``sign
      - ``dac_ratio`` runs the deck of ``dac_weights``, whose floating steps are all within a few counts of
        the stored level, and refers each group to the DAC's mean unit from the same fit.
      - ``dac_ratio`` on the extracted DAC at ss_cold (row ``dac_ratio``).
+   * - S4
+     - The strobe-path gates are simulated from the kit's netlists, without junction areas or wiring. With
+       their extracted parasitics the strobe comes later.
+     - minor
+     - None yet. The documents qualify ``strobe_delay`` and ``fast_codes``.
+     - Not built.

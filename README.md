@@ -50,7 +50,7 @@ parasitic. Every row without a corners key runs at all six.
 | dac_weight_sigma, sigma of the 64 group's error, 20 samples | 0.025 to 0.1 count | 0.042 count | ss_cold | extracted |
 | stored_offset, sigma of 30 samples (reported) | none | 1.12 to 1.15 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
 | comparator_noise, the preamplifier's input noise estimate from `.noise`, without the latch and without kT/C (reported) | none | 246 µV at tt, 193 µV at ss_cold | tt, ss_cold | extracted |
-| fast_codes, pattern set at 320 MHz (stretch) | 0 | 0 | tt | extracted |
+| fast_codes, pattern set at 320 MHz (stretch) | 0 | 0 with the kit gates' netlists, fails with their extracted parasitics | tt | extracted |
 | model_yield, share of 1,000 draws with all 65 counts exact | ≥ 99 % | 100 % | ss_cold | model |
 | yield_older_mim_pct, the same with the older MIM mismatch figure (reported) | none | 98.9 % | ss_cold | model |
 | model_agreement, LINE against its stored level after the share, model against transistors | ≤ 0.25 count | 0.039 count | tt | model and extracted |
@@ -80,7 +80,7 @@ LVS of `signoff/dac.toml`. The design review's own rows are judged in the same r
 | zero_weight_shift, line shift from 63 driven zero-weight rows (R1) | ≤ 0.05 count | 0.011 count at most | all six | extracted |
 | reset_synchroniser, register pins that RST_N reaches in the routed netlist (R23) | exactly 2 | 2, the synchroniser's flops | routed netlist | routed |
 | store_pulses over the four conversions of the random run (R2) | exactly 4 | 4 | tt | extracted |
-| strobe_delay, CLK fall to strobe (R2) | ≤ 0.76 ns | 0.73 ns | ss_cold | schematic |
+| strobe_delay, CLK fall to strobe (R2) | ≤ 0.76 ns | 0.73 ns with the kit gates' netlists, missed with their extracted parasitics | ss_cold | schematic |
 | write_during_conversion, 32 rows written between bit 5 and bit 4 (R3) | 0 wrong codes | 0 | tt | extracted |
 | storage_common_mode, error after 4 cycles from a 100 mV common offset, 10 samples (R4) | ≤ 0.4 mV | 0.057 mV | tt, 160 and 320 MHz | schematic |
 | decision_time, strobe to CMP for half a count (R7) | ≤ 1.2 ns | 0.59 ns | ss_cold | schematic |
@@ -108,6 +108,10 @@ Each trial must settle on the line and reach the latch within one clock period. 
 | CMP | strobe + 0.59 ns | `decision` bench, schematic |
 | CMP needed at the sequencer's CMP port | next CLK rise - 0.56 ns (`cmp_setup_ns`) | 0.8 times the kit's clock-to-Q; the routed CMP path needs 0.263 ns (`flow` bench) |
 | margin to the register's setup | 1.24 ns (0.96 ns at 176 MHz) | |
+
+The strobe and CMP times come from the kit gates' netlists, which carry no junction areas or wiring, and
+CMP is taken at the comparator, before the column's CMP buffer. With the gates' extracted parasitics the
+strobe comes later and the margin is much smaller, and smallest at sf_cold.
 
 The preamplifier output at the strobe, for half a count, was at least 28.1 mV over all half-count trials of
 the hard counts in the same run (`strobe_difference`), with a count of 7.91 mV read from its line levels.
@@ -343,11 +347,12 @@ line.
 
 In each decision cycle the preamplifier outputs are shorted by a PMOS while CLK is high, so that every trial
 starts from equal outputs whatever the last residue was, and the DAC settles meanwhile. The latch strobe
-follows the CLK fall through a NAND2B, a kit delay gate and a NOR2, 0.73 ns at ss_cold and 0.47 ns at
-ff_hot, which gives the released preamplifier about 0.65 ns and 0.42 ns to build up the new residue. The
-NAND2B holds the delay gate's input high while decisions are disabled, so that it does not switch in the
-storage and write cycles. The plate inverters are scaled with their groups:
-PMOS of 20, 10, 5 and 2.5 µm for the 64, 32, 16 and 8 groups.
+follows the CLK fall through a NAND2B, a kit delay gate and a NOR2, 0.73 ns at ss_cold and 0.47 ns at ff_hot
+with the kit gates' netlists, and later with their extracted parasitics. With the netlists' delays the
+released preamplifier has about 0.65 ns and 0.42 ns to build up the new residue. The NAND2B holds the delay
+gate's input high while decisions are disabled, so that it does not switch in the storage and write cycles.
+The plate inverters are scaled with their groups: PMOS of 20, 10, 5 and 2.5 µm for the 64, 32, 16 and 8
+groups.
 
 | phase | event |
 |---|---|

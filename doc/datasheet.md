@@ -72,7 +72,7 @@ reads 0, 1, 0, 0, 0, 0 and 0 and the code is 32.
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 85 °C |
-| clock | 160 MHz, 10 MS/s; 320 MHz at typical as a stretch figure |
+| clock | 160 MHz, 10 MS/s. 320 MHz at typical is a stretch figure, and it is not met, because with the kit gates' extracted parasitics the decisions reach the sequencer after its setup time. |
 | corners signed off | tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, res and cap high), ff_hot (ff, 1.98 V, 85 °C, res and cap low), sf_cold (1.62 V, -40 °C), fs_hot (1.98 V, 85 °C) |
 
 ## Timing
