@@ -18,21 +18,19 @@ measured, and the line's total capacitance sets the step size but not the code.
 
 ## Results
 
-Every figure below comes from the last run of `.ci/run` on a clean clone, at commit 210cef7, that is
-`signoff run signoff/dulmac.toml`, unless the row names another run. In that run all 33 rows were met, and
-`signoff/dac.toml` and `signoff/array.toml` ended in SIGNOFF PASS, but `signoff/dulmac.toml` ended in
-SIGNOFF FAIL, because the planted fault `fault_dac_group` then wired a 16-group unit to VSS, which gave its
-column a sixth plate net and made `layout/dac.py` stop. The patch now wires that unit to the 8 group's plate
-instead, and the whole of CI has not been run again since. The source column says what was simulated.
-"Extracted" means the drawn array's and the drawn DAC's capacitance-only extraction among the schematics of
-the other blocks (comparator, line switches, row drivers and write driver), which are not drawn yet.
-"Schematic" means a block bench that holds neither. "Model" means the Python model with its
-parameters from block runs at the same corner (`model` bench). "RTL" means the sequencer in Icarus, and
-"routed" the sequencer after the stock OpenROAD flow. `signoff` reports the extracted runs as met on the
-schematic, since the blocks around the array and the DAC have no layout yet. Corners are those of the limits file, tt
-(1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ff_hot (1.98 V, 85 °C), sf_cold and fs_hot, and the project's own
-ss_cold_cap_low (ss, 1.62 V, -40 °C, res high, cap low), where the unit is smallest against the line's fixed
-parasitic. Every row without a corners key runs at all six.
+Every figure below comes from the last run of `.ci/run` on a clean clone, at commit 4c567ce, that is `signoff
+run signoff/dulmac.toml`, unless the row names another run. In that run 33 of the 34 rows and all four planted
+faults passed, `signoff/dac.toml` and `signoff/array.toml` ended in SIGNOFF PASS, and `signoff/dulmac.toml`
+ended in SIGNOFF OPEN, since the one row missed, `comparator_offset_long`, stands in `signoff/pending`. The
+source column says what was simulated. "Extracted" means the drawn array's and the drawn DAC's capacitance-only
+extraction among the schematics of the other blocks (comparator, line switches, row drivers and write
+driver), which are not drawn yet. "Schematic" means a block bench that holds neither. "Model" means the Python
+model with its parameters from block runs at the same corner (`model` bench). "RTL" means the sequencer in
+Icarus, and "routed" the sequencer after the stock OpenROAD flow. `signoff` reports the extracted runs as met
+on the schematic, since the blocks around the array and the DAC have no layout yet. Corners are those of the
+limits file, tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ff_hot (1.98 V, 85 °C), sf_cold and fs_hot, and the
+project's own ss_cold_cap_low (ss, 1.62 V, -40 °C, res high, cap low), where the unit is smallest against the
+line's fixed parasitic. Every row without a corners key runs at all six.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
@@ -67,11 +65,11 @@ the write path (the write enable gate, the data buffer and the write driver) are
 
 In that run the planted fault `fault_model` (the half unit drawn at a full unit's size in the schematic and
 the layout) was caught by `model_yield`, which read 34 %, `fault_logic` (CODE loaded on the edge that
-registers bit 0) by `sequencer_bench`, and `fault_synchroniser` (the reset synchroniser removed) by
-`reset_synchroniser`. `fault_dac_group` failed to build, as said above. With the patch mended, `signoff run
-signoff/dulmac.toml --only faults` plants it again, and `dac_weight_error` reads 0.998 to 1.028 count in all
-20 samples. In the CI run `fault_dac_layout` (one 64-group unit tied to the 32 group's plate) was caught by
-LVS of `signoff/dac.toml`. The design review's own rows are judged in the same run.
+registers bit 0) by `sequencer_bench`, `fault_synchroniser` (the reset synchroniser removed) by
+`reset_synchroniser`, and `fault_dac_group` (a 16-group unit wired to the 8 group's plate) by
+`dac_weight_error`, which read 0.998 to 1.028 count in all 20 samples. `fault_dac_layout` (one 64-group unit
+tied to the 32 group's plate) was caught by LVS of `signoff/dac.toml`. The design review's own rows are judged
+in the same run.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
@@ -87,12 +85,13 @@ LVS of `signoff/dac.toml`. The design review's own rows are judged in the same r
 | supply_step_codes, 47, 32, 23 and 40 with 30 mV analog supply steps up and down (R17) | 0 wrong codes | 0 | ss_cold | extracted |
 | supply_sensitivity, shift of LINE - REF per mV of analog supply step, half a count from balance (R17) | ≤ 0.005 count/mV | 0.00070 to 0.00101 count/mV | all six | extracted |
 | line_step_cap_low, smallest line step per count (R18) | ≥ 7 mV | 7.53 mV | ss_cold_cap_low | extracted |
+| comparator_offset_long, residual sigma of 30 samples with LINE and REF loaded like the 128-row line | ≤ 0.3 mV | 0.54 to 0.82 mV, missed and in `signoff/pending` | all six | schematic |
 
-No row of the specification stands in `signoff/pending`. The hard
-counts are the counts whose trials swing from at least 7.5 counts to half a count of the other sign (32, 16,
-47, 8, 23, 40 and 55), chosen by `benches/make_stimulus.py` from the trial residues of all 65 counts. The
-crossings of the specification's ranges that the locked corners leave out are in `doc/crossed_corners.rst`,
-and the longer sweeps (every count, and ten mismatch samples of the pattern set) in `doc/sweeps.rst`.
+No row of the specification's limits file stands in `signoff/pending`. The hard counts are the counts whose
+trials swing from at least 7.5 counts to half a count of the other sign (32, 16, 47, 8, 23, 40 and 55), chosen
+by `benches/make_stimulus.py` from the trial residues of all 65 counts. The crossings of the specification's
+ranges that the locked corners leave out are in `doc/crossed_corners.rst`, and the longer sweeps (every count,
+and ten mismatch samples of the pattern set) in `doc/sweeps.rst`.
 
 ### Trial path at ss_cold
 
@@ -102,7 +101,7 @@ Each trial must settle on the line and reach the latch within one clock period. 
 | step | time after the CLK rise | source |
 |---|---|---|
 | controls change (`sequencer_output_ns`) | 1.575 ns | 2.25 times the kit's clock-to-Q of 0.70 ns; the routed sequencer takes 1.414 ns (`flow` bench) |
-| line within 0.1 count of its level at the CLK fall | 2.77 ns at the latest (`line_settle`) | `hard_counts` at ss_cold and 176 MHz with the array and DAC extracted, in the clean-clone CI run at c5a178b |
+| line within 0.1 count of its level at the CLK fall | 2.77 ns at the latest (`line_settle`) | `hard_counts` at ss_cold and 176 MHz with the array and DAC extracted, in the clean-clone CI run at 4c567ce |
 | preamplifier outputs released from the equaliser | 3.125 ns (2.84 ns at 176 MHz), the CLK fall | design |
 | latch strobe | CLK fall + 0.73 ns | `decision` bench, schematic |
 | CMP | strobe + 0.59 ns | `decision` bench, schematic |
@@ -258,16 +257,17 @@ OPEN` means that every failing item stands in `signoff/pending`.
 `.ci/run` installs what it uses and runs `make test`, then prints `signoff/pending`. The four sweeps are
 not part of CI.
 
-The last `.ci/run` on a clean clone, at commit c5a178b, took 19.9 minutes on 8 cores and 136 CPU-minutes,
-user and system time from `/usr/bin/time`, with `signoff/array.toml` and `signoff/dac.toml` run beside
-`signoff/dulmac.toml` and the extracted array and DAC in every whole-column bench. It exited non-zero on the
-fault build named above. CI aims at 30 minutes and 200 CPU-minutes, and both are met. On a machine of 2
-cores the same CPU time needs at least 65 minutes, within the 120-minute cut-off but over half of it, and
-that stands in `signoff/pending`. The run before, at commit 7522313 with the DAC as a schematic, took 19.4
-minutes and 130.5 CPU-minutes, and the per-bench table below comes from it. The commit before the pattern set moved into one run a corner,
-e8ebec3, took 24.6 minutes and 165 CPU-minutes in a clean-clone run on an idle 8-core machine, and its
-figures, made at 3a6647e on the machine of the run above, took 38.9 minutes and 262.0 CPU-minutes. The table
-gives each bench's runs in the run at 7522313, timed from each run's deck to its last output.
+The last `.ci/run` on a clean clone, at commit 4c567ce, took 14.4 minutes on 8 cores and 100 CPU-minutes, user
+and system time from `/usr/bin/time`, with `signoff/array.toml` and `signoff/dac.toml` run beside
+`signoff/dulmac.toml` and the extracted array and DAC in every whole-column bench. It exited 0. The run
+before, at commit c5a178b with the same circuits, took 19.9 minutes and 136 CPU-minutes. CI aims at 30 minutes
+and 200 CPU-minutes, and both are met. On a machine of 2 cores the same CPU time needs at least 50 minutes,
+within the 120-minute cut-off, and no run on 2 cores has been made, so the aim of half the cut-off stands in
+`signoff/pending`. An earlier run, at commit 7522313 with the DAC as a schematic, took 19.4 minutes and 130.5
+CPU-minutes, and the per-bench table below comes from it. The commit before the pattern set moved into one run
+a corner, e8ebec3, took 24.6 minutes and 165 CPU-minutes in a clean-clone run on an idle 8-core machine, and
+its figures, made at 3a6647e on the machine of the run above, took 38.9 minutes and 262.0 CPU-minutes. The
+table gives each bench's runs in the run at 7522313, timed from each run's deck to its last output.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
